@@ -1,0 +1,45 @@
+# bhima-boost build, simulation and test entry points
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := ota bias booster scnet clkdrv
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR := /tmp
+
+.PHONY: build netlists seq sim test unit signoff clean
+.DELETE_ON_ERROR:
+
+build: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem reports a missing symbol only inside the netlist, so the check script fails the build on it.
+# It runs with a HOME of its own, because batch runs fail where HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch tools/check_netlist.py
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
+	python3 tools/check_netlist.py $@
+
+seq: build/seq/seq.spice
+
+build/seq/seq.spice: rtl/seq.sv synth/seq.ys synth/seq_spice.py
+	@mkdir -p build/seq
+	yosys -q -l build/seq/yosys.log -s synth/seq.ys
+	python3 synth/seq_spice.py build/seq/seq_synth.v > $@
+
+sim: build
+	signoff sim signoff/bhima.toml top --corner tt
+
+unit:
+	python3 -m unittest discover -s tests -t . -v
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: build signoff unit
+
+clean:
+	rm -rf build

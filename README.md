@@ -1,0 +1,117 @@
+# bhima-boost
+
+bhima-boost is a power-gated switched-capacitor integrator hard macro for SKY130. It is the first integrator of a duty-cycled sensor readout that sleeps between bursts, and it settles a 0.5 V output step to 0.1% within 60 ns. A modest folded-cascode OTA does the fine settling, while an open-loop slew booster, after Stevens and Miller ("A High-Slew Integrator for Switched-Capacitor Circuits", IEEE JSSC 1994, sections II and III), samples the input on a small copy of the input capacitor and pushes about the charge that the step needs straight onto the output. A SystemVerilog sequencer holds the integrator in reset after power-down and raises READY after a fixed count of clocks.
+
+The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. Every figure below comes from the schematic, with estimated wire loads and junction areas on every device. Nothing is drawn or extracted yet.
+
+## Block diagram
+
+```
+            PHI1 PHI2 PD                                         IBIAS 10 uA
+              |    |   |                                             |
+          +---v----v---v---+   RST, READY  +-----------+  sleep  +---v--------+
+          |      seq       |-------------->|  clkdrv   |-------->|    bias    |
+          | gated PHI1,    |--> READY      | phases,   |         | mirrors,   |
+          | async PD       |               | arm, tout |         | cascodes,  |
+          +----------------+               +--+-----+--+         | PD switches|
+                                              |     |            +--+------+--+
+  VIN --+------------------------------ [ scnet: S1-S5, C1 2 pF, CI 0.5 pF ]
+        |                                     |     |  x            |      |
+        |                                     |     |  +--[ ota ]---+------+--> VOUT
+        |                                     |     |                          ^  (0.5 pF)
+        +--[ booster: C2 250 fF and its switches, charge amplifier M1-M4 around vb,
+             P and N mirrors x8 with source followers, DONE detector gating the
+             output cascodes ]---------------------------------------------------+
+  VCM ------ scnet, C2's bottom plate in phi2, OTA non-inverting input
+```
+
+## Results
+
+Each figure is the worst over the corners that its row names, from the whole `signoff run signoff/bhima.toml` listed in the last column, on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| `main_typical`, 0.1% settling of a 0.5 V step, whole macro | at most 60 ns | 37.1 ns | tt | met |
+| `settle`, the same at every corner | at most 60 ns | 51.7 ns | ss_cold | met |
+| `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 59.2 ns | ss_cold, 30 seeds | met |
+| `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 79.1 ns | ss_cold, 30 seeds | met |
+| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 35.0 dB (52.5 dB at tt) | ss_hot | missed |
+| `ota_phase_margin`, phi2 network | at least 60 deg | 85.8 deg | ff_hot | met |
+| `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 61.5 deg | ss_hot | met |
+| `noise`, input-referred with kT/C, estimate from .noise | at most 100 uVrms | 99.6 uVrms | tt, 85 C | met |
+| `supply_current`, averaged over a clock period | at most 500 uA | 335.6 uA | tt | met |
+| `powerdown_current`, every supply and bias pin | at most 2 uA | 0.39 uA | ff_hot | met |
+| `wake`, PD falling to READY | at most 2000 ns | 1461 ns | ss_cold | met |
+| `wake_settled`, first integration after READY | at most 60 ns | 53.3 ns | ss_cold | met |
+| `ready_at_reset_level`, VOUT against VCM at READY | at most 10 mV | 2.9 mV | ff_hot | met |
+| `booster_release`, PHI2 rising to the booster off | at most 40 ns | 18.3 ns | ss_cold | met |
+| `booster_release_mismatch`, the same over mismatch | at most 40 ns | 21.2 ns | ss_cold, 30 seeds | met |
+| `booster_share` (stretch), booster charge over C1 times the input step | at least 70% | 75.5% | tt | met |
+| `settle_fast` (stretch), 0.1% settling at tt | at most 40 ns | 37.1 ns | tt | met |
+| `model_agreement`, `sequencer_bench`, `sequencer_reset`, `flow_*` | | | | not built yet |
+
+The rows `ready_at_reset_level`, `booster_release` and `booster_release_mismatch` are the project's own. They hold that nothing is integrated before READY and that the booster is always disconnected within the phase. Note that the noise estimate and the 20 mV mismatch row meet their limits by less than 1%.
+
+Rows that are missed, and parts not built yet, stand in `signoff/pending` with their figure and reason. From the same run, `boost` at tt gives the booster 75.5% of the charge of a rising 0.5 V step and 103.1% of a falling one, a zero-input charge of -34 fC, tau_ns 7.4 (from PHI2's rising edge to 63% of the boost's charge, the late closing of the bottom-plate switch included) against tau_calc_ns 2.1 from the technique's equation at the simulated operating point, a timeout of 12.4 ns, vb at 625 mV and a at 632 mV. The saturation margins are 568 mV, 478 mV, -70 mV and 459 mV for M1 to M4 and 458 mV for the feed source, so M3 sits below saturation at tt.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| VIN | input | Sampled in phi1, VCM ± 0.175 V; a 0.5 V output step takes 0.125 V |
+| VCM | input | Common-mode level, 0.9 V |
+| IBIAS | input | 10 uA sunk into the macro. The chip's bias generator sleeps with PD. |
+| PHI1, PHI2 | input | Non-overlapping 5 MHz clocks, 95 ns high, 5 ns gaps, also running in power-down |
+| PD | input | Power-down, active high and asynchronous. It must be high while the supply ramps. |
+| VOUT | output | Integrator output, 0.55 V to 1.25 V, for a 0.5 pF load |
+| READY | output | High once the integrator is reset and settled after PD falls |
+
+## Operation
+
+In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The booster is armed at phi2's rising edge and turns its outputs off at a timeout biased from IBIAS, about 13 ns at tt, so the OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
+
+While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's gated clock starts, RST holds CI shorted so that the OTA sits in unity gain at VCM, and a count runs. RST falls one period before READY rises, 1.4 us to 1.6 us after PD falls. The integration phase is held off until READY, so the output is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls within a nanosecond, without waiting for a clock.
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| `ota` | `xschem/ota.py` | Folded cascode with a low-Vt NMOS input pair in weak inversion, cascoded input drains, PMOS folding sources and a wide-swing NMOS cascode mirror |
+| `bias` | `xschem/bias.py` | Everything from IBIAS, with replica cascode biases, power-down switches and a weak IBIAS clamp |
+| `booster` | `xschem/booster.py` | C2 and its switches, charge amplifier M1 to M4, P and N mirrors of gain 8 with source followers and switched output cascodes, DONE detector with its latches |
+| `scnet` | `xschem/scnet.py` | C1, CI, low-Vt transmission gates S1 to S4 for bottom-plate sampling, a dummy on x for S4, and the reset switch |
+| `clkdrv` | `xschem/clkdrv.py` | Phase gates and buffers, delayed phases, power-down gating at the first gate, booster arm and timeout |
+| `seq` | `rtl/seq.sv` | Wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written out as SPICE |
+| `bhima_core`, `bhima` | `spice/` | The hand-written levels above the leaves |
+
+Each leaf's sheet `xschem/<block>.sch` is typed out by its script, which holds the sizes and the reason for each. Edit the script and run it, never the sheet; `tests/test_schematics.py` fails when the two differ. The benches are plain ngspice decks in `bench/`, and the figures that ngspice's own `meas` cannot give are computed by the Python package `measure/`, which has its own tests.
+
+## Building and testing
+
+The project needs the machine's `signoff` command, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS is a sign-off. It also needs ngspice, xschem, Yosys with `read_slang`, Python 3 and the sky130A kit under `PDK_ROOT`.
+
+| Command | What it does |
+|---|---|
+| `make build` | Netlists the five leaf sheets and synthesises the sequencer to SPICE |
+| `make sim` | Builds, then runs `top` at tt and prints its figures |
+| `make test` | What CI runs: builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
+
+`.ci/run` installs what the build needs and calls `make test`.
+
+## Run times
+
+These times were measured on this machine (8 cores), with one ngspice thread a run, on the schematic.
+
+| Run | Wall time |
+|---|---|
+| One `top` corner, about 3.2 us at reltol 1e-4, the four corners run side by side with `signoff sim` | 180 s to 195 s |
+| One `mc` sample at ss_cold, about 1.6 us at reltol 1e-5 | 53 s |
+| The same sample at reltol 1e-6 | 66 s |
+| The whole `signoff run signoff/bhima.toml`, 30 `mc` samples included | 6 min 11 s (39 min of CPU) |
+
+The two `mc` times are for two seeds run side by side. At reltol 1e-5 and 1e-6 the same two seeds gave `large_ns` of 49.749 ns and 51.578 ns against 49.762 ns and 51.589 ns, and `small_ns` of 67.669 ns and 70.374 ns against 67.683 ns and 70.386 ns. They agree within 0.014 ns, so reltol 1e-5 resolves the 20 uV band of the small step.
+
+## Open items
+
+`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the layout of the OTA and the booster, the planted faults, a DONE detector that trips, and the runs at the crossings of the specification's ranges. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.

@@ -1,0 +1,59 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and its fix. Figures are from schematic runs at the corner named. "Open" marks a failure that this cut does not mend and that stands in signoff/pending.
+
+## Integration
+
+**VOUT 97 mV from VCM at READY.** The first `top` run at tt settled every step, but VOUT sat 97 mV below VCM when READY rose. The inner nets `pd` and `rst` of `bhima_core` carried clkdrv's buffered outputs, and ngspice, which ignores case, read them as the ports `PD` and `RST`. The sequencer's RST therefore fought clkdrv's reset buffer and left the reset switch half on. A `bhima_core` run with RST from an ideal source hid it. Fix: the nets are now `sleep`, `sleepb`, `reset` and `resetb`, and clkdrv's own inputs are `PD_in` and `RST_in`.
+
+**11 mV step at RST falling.** With a 16/40 um reset switch, its channel charge moved VOUT by 11 mV when RST fell, so VOUT missed VCM at READY. The switch only has to close the OTA into unity gain for over a microsecond. A 2/1 um pair cut the step but put its R·CI lag at the reset crossover, and the reset phase margin fell from 53 deg to 45 deg. Fix: a 0.42/2 um switch of each type, whose equal channel areas cancel and whose resistance puts the lag well below the crossover. The step is now 1.7 mV and the reset margin 58 deg at tt.
+
+**First step after READY 31 mV short at ff_hot.** S4 opens first at the end of phi2 and leaves half its channel charge on x, which every integration carries into the next phase. The phi2 just before READY is gated off, so the first integration missed that charge while the idle cycle's drift counted it, and the guard withheld `first_settle_ns`. Fix: a half-size dummy on x, switched against S4, moves that charge to the start of the next integration, so every integration carries the same. A second dummy for S2 on C1's top plate was tried and taken out, because S2's charge had been set against S4's, and without it the drift per cycle rose from -2 mV to +12 mV at tt and to +39 mV at ff_hot.
+
+**Settling of 59 ns at ss_cold and a first step of 61 ns.** The booster's outputs stayed on until the 25 ns timeout at ss_cold, although the boost itself was over by about 15 ns, and for the rest of that time the idle imbalance of the mirrors held VOUT 50 mV to 65 mV off against the OTA. Fix: the timeout shortened from 20 ns to 13 ns at tt, with a 151 fF ramp capacitor in place of 233 fF. Settling is now 52 ns at ss_cold and 37 ns at tt.
+
+## OTA and bias
+
+**Reset phase margin of 26 deg.** Long-channel cascodes put the folding-node pole at 1.6 Grad/s with about 190 fF on it. Fix: a short NMOS cascode above each input device, a short cascode on the mirror side and an output cascode at L = 0.75 um.
+
+**Slew current of 49 uA.** With the tail current above the folding sources' current, the slew current is about twice the source current less the tail. Fix: eight 10 uA source units a side against thirteen tail units.
+
+**Noise of 102 uV to 104 uV.** The kit's low-Vt NMOS channel noise is about 1.6 times 2qI, and the mirror and sources added to it. Fix: a narrow mirror and 16 um source units. The estimate is now just under 100 uV.
+
+**Folding-source VDS drifting with temperature.** A plain diode for the PMOS cascode bias moved the sources' VDS from 0.21 V at ss_cold to 0.33 V at ss_hot, since the cascode sits in weak inversion and the diode in strong. Fix: a replica diode with a poly resistor carrying 10 uA.
+
+**No operating point for .noise.** The noise analysis found no operating point of its own and wrote no integrated plot. Fix: a `.nodeset` of 0.9 V on x and VOUT.
+
+**DC gain 52 dB at tt and 35 dB at ss_hot (open).** The low-Vt PMOS has a gm/gds of only 8 to 30 at the 0.15 V to 0.3 V left for each device at 1.62 V, and at ss_hot with VOUT at 1.25 V the output cascode sits at its saturation edge. Longer devices load the folding node and lose the reset margin. A gain-boosted output cascode or a second stage is needed.
+
+## Switched-capacitor network, clock driver and sequencer
+
+**Drift of -15 mV to +26 mV a cycle.** S4's channel charge reached C1's top plate. Fix: S4's NMOS width set against S2's, 30 um against 12 um.
+
+**Narrow low-Vt NMOS fingers.** In 2 um fingers the low-Vt NMOS had 35 kohm at ss_cold, against 4.2 kohm in 8 um fingers, because narrow fingers raise the threshold. Fix: fingers of 6 um or wider.
+
+**Leaking logic PMOS.** pfet_01v8 at L = 0.15 um leaks 55 nA/um at ff_hot. Fix: the logic PMOS in clkdrv and in the booster's gates are pfet_01v8_hvt, at 86 pA/um. Low-Vt logic PMOS had drawn 4.3 uA in power-down in the booster alone.
+
+**Non-overlap margin under 1 ns.** Gate capacitors on the slow delay stages stretched the chain. Fix: those loads taken out, and each phase's first NAND waits for the other phase's delayed complement.
+
+**Unwanted cells from Yosys.** It mapped an lpflow isolation buffer and one PD inverter per flop. Fix: the lpflow cells are excluded and `opt` runs after `dfflibmap`. Yosys also does not expand `$PDK_ROOT`, so the script links the Liberty into its build folder.
+
+## Booster
+
+**C2's charge arrived before the outputs were enabled.** arm and p2/p2d come from the same edge. Fix: S3 closes through a local delay after p2d.
+
+**Enable kick of -180 fC a phase.** Enabling the cascodes kicked the mirror gate lines through the output drains. Fix: one dummy mirror unit a side, switched against en.
+
+**Slow cascode gates after enable.** Charge sharing with a 10 uA follower left the gates settling for 10 ns to 20 ns. Fix: MOS reservoirs and small MIM capacitors driven from en and its complement.
+
+**S2's channel charge multiplied by 8.** It entered the charge amplifier at closing and came out as -36 fC. Fix: S2's PMOS twice its NMOS width, so the two charges cancel near 0.64 V.
+
+**Detector leg at mid-rail at idle.** The short P replica carried about twice its current at a high drain voltage. Fix: cascoded replicas.
+
+**No model bin at ss.** pfet_01v8_hvt at W = 0.42 um, L = 0.5 um has no valid bin at ss. Fix: L = 1 um.
+
+**DONE detector never trips (open).** A 0.125 V step discharges C2 in about 1.5 ns, shorter than the mirror pole and the legs' response, and a starved gate line discharges only through its own shrinking current, so no leg reaches the 2:1 trip. The timeout ends every boost.
+
+**Zero-input charge at the corners (open).** q_idle is -430 fC at ss_cold and +343 fC at ff_hot, against -28 fC at tt. The P output's drain sits near 0.4 V while the plain diode's VSG spans 0.30 V to 0.71 V across corners, so the P mirror's gain drifts by -14% to +4%, and that acts on about 110 uA of idle output current for the whole timeout. A cascoded input diode cut ss_cold to -117 fC in a scratch run.
+
+**M3 below saturation at tt, ss_hot and ff_hot (open).** vb tracks the PMOS threshold and the N mirror's gate tracks the NMOS threshold, so M3's margin is -70 mV to -186 mV except at ss_cold.
