@@ -1,10 +1,8 @@
 """Figures of the mismatch bench: the worst large and small step of one sample."""
 
-import os
 import sys
 
-from . import settle
-from .waves import MeasureError, column, read, report, run_folder
+from . import settle, waves
 
 LEVELS = (0.9, 0.65, 1.15, 0.65, 0.67, 0.65)
 
@@ -18,18 +16,11 @@ def figures(wave):
 
 
 def load(folder):
-    path = os.path.join(folder, "mc.dat")
-    table = read(path)
-    return {name: column(table, name, path) for name in ("time", "phi2", "ready", "vout", "en")}
+    return waves.load(folder, "mc.dat", ("time", "phi2", "ready", "vout", "en"))
 
 
 def main():
-    try:
-        report(figures(load(run_folder())))
-    except MeasureError as error:
-        print(f"mc measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return waves.main("mc", lambda folder: figures(load(folder)))
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@
 import os
 import sys
 
-from . import loopgain
-from .waves import MeasureError, column, read, report, run_folder
+from . import loopgain, waves
+from .waves import MeasureError, column, read
 
 NETWORKS = ("phi2", "phi1", "reset")
 
@@ -43,12 +43,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        report(figures(run_folder()))
-    except MeasureError as error:
-        print(f"ota_ac measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return waves.main("ota_ac", figures)
 
 
 if __name__ == "__main__":

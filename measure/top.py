@@ -1,10 +1,8 @@
 """Figures of the top bench: settling, wake-up and active current of the whole macro."""
 
-import os
 import sys
 
-from . import settle
-from .waves import MeasureError, column, read, report, run_folder
+from . import settle, waves
 
 LEVELS = (0.9, 0.55, 1.05, 0.55, 0.75, 1.25, 0.75)
 WAKE_ERROR = 10e-3
@@ -62,18 +60,11 @@ def wake(wave):
 
 
 def load(folder):
-    path = os.path.join(folder, "top.dat")
-    table = read(path)
-    return {name: column(table, name, path) for name in ("time", "phi2", "pd", "ready", "vout", "vcm", "en", "isupply")}
+    return waves.load(folder, "top.dat", ("time", "phi2", "pd", "ready", "vout", "vcm", "en", "isupply"))
 
 
 def main():
-    try:
-        report(figures(load(run_folder())))
-    except MeasureError as error:
-        print(f"top measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return waves.main("top", lambda folder: figures(load(folder)))
 
 
 if __name__ == "__main__":

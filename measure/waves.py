@@ -54,6 +54,13 @@ def column(columns, name, path=""):
         raise MeasureError(f"{path or 'table'}: no column {name}") from None
 
 
+def load(folder, name, columns):
+    """The named columns of one table in a run folder."""
+    path = os.path.join(folder, name)
+    table = read(path)
+    return {column_name: column(table, column_name, path) for column_name in columns}
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
     if not folder:
@@ -68,3 +75,13 @@ def report(figures):
             print(f"withheld {name}: {value}")
         else:
             print(f"{name} = {value:.6g}")
+
+
+def main(bench, compute):
+    """Print the figures that compute gives for the run folder, or fail on input that gives none."""
+    try:
+        report(compute(run_folder()))
+    except MeasureError as error:
+        print(f"{bench} measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
