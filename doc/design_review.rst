@@ -46,7 +46,7 @@ the row so far.
      - An inverter-delay blanking window and an IBIAS-paced detector drift apart, so at ff_hot the boost stops early.
      - Degrades settling and booster share
      - The outputs are armed at PHI2's rising edge and turn off once a starved mirror has been seen and both conduct
-       again, or at a timeout biased from IBIAS, 12.4 ns at tt.
+       again, or at a timeout biased from IBIAS, 12.4 ns at tt in ``boost`` on the schematic.
      - ``boost`` prints ``timeout_ns``, ``charge_pct`` and whether the detector tripped. It never trips yet, so the
        timeout ends every boost, which stands on the pending list. ``boost`` runs at tt in CI and was run by hand at
        ss_cold and ff_hot.

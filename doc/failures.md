@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and its fix. Figures are from schematic runs at the corner named. "Open" marks a failure that this cut does not mend and that stands in signoff/pending.
+Each failure met while building the first cut, with its cause and its fix. Every figure here is from the schematic: from `signoff sim` of the bench named, at the corner named, or, where no bench is named, from a scratch deck of the single block that was run while it was designed and is not kept. "Open" marks a failure that this cut does not mend and that stands in signoff/pending.
 
 ## Integration
 
