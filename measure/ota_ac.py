@@ -1,24 +1,20 @@
 """Phase margins of the OTA in its phi2, phi1 and reset networks."""
 
-import os
 import sys
 
 from . import loopgain, waves
-from .waves import MeasureError, column, read
+from .waves import MeasureError
 
 NETWORKS = ("phi2", "phi1", "reset")
 
 
 def network(folder, name):
-    voltage_path = os.path.join(folder, f"tian_{name}_v.dat")
-    current_path = os.path.join(folder, f"tian_{name}_i.dat")
-    voltages, currents = read(voltage_path), read(current_path)
-    frequencies = column(voltages, "frequency", voltage_path)
-    if column(currents, "frequency", current_path) != frequencies:
+    voltages = waves.load(folder, f"tian_{name}_v.dat", ("frequency", "v(oo)", "v(load)"))
+    currents = waves.load(folder, f"tian_{name}_i.dat", ("frequency", "i(vinj)"))
+    if currents["frequency"] != voltages["frequency"]:
         raise MeasureError(f"the {name} injections were swept over different frequencies")
-    gains = loopgain.tian(frequencies, column(voltages, "v(oo)", voltage_path), column(voltages, "v(load)", voltage_path),
-                          column(currents, "i(vinj)", current_path))
-    return loopgain.margin(frequencies, gains)
+    gains = loopgain.tian(voltages["frequency"], voltages["v(oo)"], voltages["v(load)"], currents["i(vinj)"])
+    return loopgain.margin(voltages["frequency"], gains)
 
 
 def lower(first, second):
