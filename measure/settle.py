@@ -121,7 +121,7 @@ def integrator_steps(wave, levels):
     for step in steps:
         step.en_off = booster_release(times, wave["en"], step.rise, step.fall, level)
 
-    drift = steps[-1].final - steps[-1].before
+    drift = idle_drift(steps)
     for step in steps[:-1]:
         error = step.final - step.before - drift - step.intended
         if abs(error) > GUARD * abs(step.intended):
@@ -132,6 +132,11 @@ def integrator_steps(wave, levels):
         else:
             step.settle = settle_time(times, vout, step.rise, step.fall - FINAL_LEAD, BAND * abs(step.intended))
     return steps, ""
+
+
+def idle_drift(steps):
+    """VOUT's change over the idle cycle that ends the sequence."""
+    return steps[-1].final - steps[-1].before
 
 
 def booster_release(times, enable, rise, fall, level):
@@ -150,11 +155,12 @@ def release_figure(steps):
     return max((step.en_off - step.rise) * 1e9 for step in steps)
 
 
-def settle_figure(steps, size):
-    """The worst settling time in ns of the steps of the given size, or the reason there is none."""
-    chosen = [step for step in steps if abs(abs(step.intended) - size) < 1e-9]
+def settle_figure(steps, size, direction=0):
+    """The worst settling time in ns of the steps of the given size, or the reason there is none.
+    A direction of 1 takes the rising steps alone, -1 the falling ones and 0 both."""
+    chosen = [step for step in steps if abs(abs(step.intended) - size) < 1e-9 and step.intended * direction >= 0]
     if not chosen:
-        raise MeasureError(f"no step of {size} V in the sequence")
+        raise MeasureError(f"no step of {size} V in the sequence in that direction")
     for step in chosen:
         if step.withheld:
             return f"step at {step.rise * 1e9:.1f} ns: {step.withheld}"

@@ -6,16 +6,21 @@ from . import settle, waves
 
 LEVELS = (0.9, 0.55, 1.05, 0.55, 0.75, 1.25, 0.75)
 WAKE_ERROR = 10e-3
+NAMES = ("settle_ns", "settle_rise_ns", "settle_fall_ns", "drift_mv", "first_settle_ns", "wake_ns", "ready_offset_mv",
+         "en_off_ns", "iavg_ua")
 
 
 def figures(wave):
     steps, reason = settle.integrator_steps(wave, LEVELS)
     if steps is None:
-        return dict.fromkeys(("settle_ns", "first_settle_ns", "wake_ns", "ready_offset_mv", "en_off_ns", "iavg_ua"), reason)
+        return dict.fromkeys(NAMES, reason)
 
     first = steps[0]
     found = {
         "settle_ns": settle.settle_figure(steps, 0.5),
+        "settle_rise_ns": settle.settle_figure(steps, 0.5, 1),
+        "settle_fall_ns": settle.settle_figure(steps, 0.5, -1),
+        "drift_mv": settle.idle_drift(steps) * 1e3,
         "first_settle_ns": first.withheld or first.settle * 1e9,
         "wake_ns": wake(wave),
         "ready_offset_mv": ready_offset(wave),

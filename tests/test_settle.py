@@ -148,6 +148,32 @@ class Steps(unittest.TestCase):
         wave["vout"] = [value - 0.04 for value in wave["vout"]]
         self.assertAlmostEqual(top.ready_offset(wave), 20.0, delta=1e-6)
 
+    def test_rising_and_falling_steps_apart(self):
+        slow = 5 * math.log(1000)
+        fast = 3 * math.log(1000)
+
+        # The slow step is each of the two rising and the two falling 0.5 V steps in turn
+        for index, rising in ((1, True), (4, True), (2, False), (5, False)):
+            taus = [3 * NS] * 7
+            taus[index] = 5 * NS
+            figures = top.figures(integrator_wave(top.LEVELS, taus))
+            self.assertAlmostEqual(figures["settle_rise_ns"], slow if rising else fast, delta=0.1)
+            self.assertAlmostEqual(figures["settle_fall_ns"], fast if rising else slow, delta=0.1)
+            self.assertAlmostEqual(figures["settle_ns"], slow, delta=0.1)
+
+    def test_drift_keeps_its_sign(self):
+        for drift in (3e-3, -3e-3):
+            figures = top.figures(integrator_wave(top.LEVELS, [4 * NS] * 7, drift=drift))
+            self.assertAlmostEqual(figures["drift_mv"], drift * 1e3, delta=1e-6)
+
+    def test_no_ready_withholds_every_figure(self):
+        wave = integrator_wave(top.LEVELS, [4 * NS] * 7)
+        wave["ready"] = [0.0] * len(wave["ready"])
+        figures = top.figures(wave)
+        self.assertEqual(set(figures), set(top.NAMES))
+        for value in figures.values():
+            self.assertIsInstance(value, str)
+
     def test_active_current(self):
         wave = integrator_wave(top.LEVELS, [4 * NS] * 7)
         self.assertAlmostEqual(top.figures(wave)["iavg_ua"], 300.0, delta=0.01)
