@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: build netlists seq sim test unit signoff clean
+.PHONY: build netlists seq sim test unit signoff crossings clean
 .DELETE_ON_ERROR:
 
 build: netlists seq
@@ -40,6 +40,23 @@ signoff: build
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: build signoff unit
+
+# Each block's shortest bench at the crossings of the supply, temperature and process ranges, two corners at a time.
+# Its configuration lives outside signoff/, so CI never runs it. A bench that fails is recorded and the next one runs.
+CROSSING_CORNERS := ss_cold_low_passives,ff_hot_low_supply,ff_cold_high_supply
+CROSSING_BENCHES := ota_dc boost top
+
+crossings: build
+	@mkdir -p build/crossings
+	@rm -f build/crossings/results.md
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/$$bench \
+			> build/crossings/$$bench.log 2>&1; \
+		status=$$?; \
+		{ echo "## $$bench"; echo; cat build/crossings/$$bench/spec/table.md; echo; echo '```'; \
+		  cat build/crossings/$$bench.log; echo "exit status $$status"; echo '```'; echo; } >> build/crossings/results.md; \
+	done
+	@echo "The crossings are in build/crossings/results.md"
 
 clean:
 	rm -rf build
