@@ -55,6 +55,11 @@ crossings: build
 		status=$$?; \
 		{ echo "## $$bench"; echo; cat build/crossings/$$bench/spec/table.md; echo; echo '```'; \
 		  cat build/crossings/$$bench.log; echo "exit status $$status"; echo '```'; echo; } >> build/crossings/results.md; \
+		for run in build/crossings/$$bench/spec/$$bench/*/; do \
+			{ echo "### $$bench at $$(basename $$run)"; echo; echo '```'; \
+			  grep -E '^[A-Za-z0-9_]+ *= ' $$run/run.log; cat $$run/post.log 2>/dev/null; echo '```'; echo; \
+			} >> build/crossings/results.md; \
+		done; \
 	done
 	@echo "The crossings are in build/crossings/results.md"
 

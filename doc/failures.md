@@ -12,6 +12,10 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Settling of 59 ns at ss_cold and a first step of 61 ns.** The booster's outputs stayed on until the 25 ns timeout at ss_cold, although the boost itself was over by about 15 ns, and for the rest of that time the idle imbalance of the mirrors held VOUT 50 mV to 65 mV off against the OTA. Fix: the timeout shortened from 20 ns to 13 ns at tt, with a 151 fF ramp capacitor in place of 233 fF. Settling is now 52 ns at ss_cold and 37 ns at tt.
 
+**The booster costs settling time at ss_cold and ff_hot (open).** `signoff sim` of `unboost` runs bhima beside a copy whose booster is never armed. The booster gains 2.83 ns at tt and 4.46 ns at ss_hot, but the unboosted copy settles 5.24 ns sooner at ss_cold and 0.16 ns sooner at ff_hot. At those corners the booster's idle charge is larger than a whole 0.5 V step's 250 fC, and the OTA must settle what it leaves on VOUT. The booster's lower idle current, tracking mirrors and a detector that trips must close it.
+
+**VOUT not held in power-down at the hot corners (open).** In `signoff sim` of `pd`, VOUT held from 1.15 V steps by 37 mV to 69 mV as PD rises in mid-phi2, then climbs by 12 mV over 2 us at tt, 23 mV at ss_hot and 675 mV at ff_hot, where it reaches 1.79 V. The low-Vt PMOS output devices of the OTA and the booster leak about 0.2 uA into VOUT. The devices left on VOUT in power-down need gates driven fully off and stacks of two off devices, with P and N leakage set against each other.
+
 ## OTA and bias
 
 **Reset phase margin of 26 deg.** Long-channel cascodes put the folding-node pole at 1.6 Grad/s with about 190 fF on it. Fix: a short NMOS cascode above each input device, a short cascode on the mirror side and an output cascode at L = 0.75 um.
@@ -25,6 +29,8 @@ Each failure met while building the first cut, with its cause and its fix. Every
 **No operating point for .noise.** The noise analysis found no operating point of its own and wrote no integrated plot. Fix: a `.nodeset` of 0.9 V on x and VOUT.
 
 **DC gain 52 dB at tt and 35 dB at ss_hot (open).** The low-Vt PMOS has a gm/gds of only 8 to 30 at the 0.15 V to 0.3 V left for each device at 1.62 V, and at ss_hot with VOUT at 1.25 V the output cascode sits at its saturation edge. Longer devices load the folding node and lose the reset margin. A gain-boosted output cascode or a second stage is needed.
+
+**Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C (open).** At that crossing `make crossings` gives the OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V falls 5.7% short once the idle cycle's drift is taken off, so the guard withholds its settling. The gain near the top of the range is the cause, as in the gain failure above.
 
 ## Switched-capacitor network, clock driver and sequencer
 
