@@ -12,7 +12,6 @@ FIT_HIGH = 2e-2
 FIT_LOW = 2e-3
 FIT_SAMPLES = 200
 MACROS = ("boosted", "unboosted")
-NAMES = ("settle_boosted_ns", "settle_unboosted_ns", "gain_ns", "tau_lin_ns", "gain_tau")
 
 
 def tail_tau(times, values, start, stop, size):
