@@ -28,8 +28,8 @@ vrstb rstb 0 {vdd}
 varm arm 0 0
 vtout tout 0 0
 
-xbias VDD 0 IBIAS pd pdb vbn vbp vcn vcp ibp ibn itime bias
-xota VDD 0 VCM x VOUT vbn vbp vcn vcp ota
+xbias VDD 0 IBIAS pd pdb vbn vbp vcn vcp ibp ibn itime vrefp vrefn vclampp vclampn bias
+xota VDD 0 VCM x VOUT vbn vbp vcn vcp vrefp vrefn vclampp vclampn pd pdb aux_p aux_p aux_n aux_n ota
 xscnet VDD 0 VIN VCM x VOUT p1 p1b p1d p1db p2 p2b p2d p2db rst rstb scnet
 xbooster VDD 0 VIN VCM VOUT ibp ibn pd pdb p1 p1b p1d p1db p2 p2b p2d p2db arm tout booster
 cload VOUT 0 0.5p
@@ -61,26 +61,47 @@ print vin_phi2_uvrms vin_uvrms
 * each device's share of the output noise power, largest first
 set nmos = .msky130_fd_pr__nfet_01v8_lvt
 set pmos = .msky130_fd_pr__pfet_01v8_lvt
+set pstd = .msky130_fd_pr__pfet_01v8
 set labels = ( )
-let share = vector(62) * 0
+let share = vector(120) * 0
 let count = 0
-foreach device xminput1 xminput2 xmcascode3 xmcascode4 xmcascode5 xmcascode6 xmmirror1 xmmirror2 xmtail1 xmtail2 xmtail3 xmtail4 xmtail5 xmtail6 xmtail7 xmtail8 xmtail9 xmtail10 xmtail11 xmtail12 xmtail13
+foreach device xminput1 xminput2 xmcascode3 xmcascode4 xmcascode5 xmcascode6 xmmirror1 xmmirror2 xmcatch1 xmcatch2 xmpulldown xmtail1 xmtail2 xmtail3 xmtail4 xmtail5 xmtail6 xmtail7 xmtail8 xmtail9 xmtail10 xmtail11 xmtail12 xmtail13 xmtail14 xmtail15 xmtail16
   let share[count] = 100 * onoise_total.m.xota.$device$nmos ^ 2 / onoise_total ^ 2
   set labels = ( $labels ota_$device )
   let count = count + 1
 end
-foreach device xmsource1_1 xmsource1_2 xmsource1_3 xmsource1_4 xmsource1_5 xmsource1_6 xmsource1_7 xmsource1_8 xmsource2_1 xmsource2_2 xmsource2_3 xmsource2_4 xmsource2_5 xmsource2_6 xmsource2_7 xmsource2_8 xmcascode1 xmcascode2
+foreach device xmaux_p_tail xmaux_p_input1 xmaux_p_input2 xmaux_p_mirror1 xmaux_p_mirror2 xmaux_n_diode1 xmaux_n_diode2 xmaux_n_turn xmaux_n_sink xmaux_n_clamp xmaux_n_pulldown
+  let share[count] = 100 * onoise_total.m.xota.$device$nmos ^ 2 / onoise_total ^ 2
+  set labels = ( $labels ota_$device )
+  let count = count + 1
+end
+foreach device xmcascode1 xmcascode2 xmaux_p_cascode1 xmaux_p_cascode2 xmaux_p_clamp xmaux_p_pullup xmaux_n_input1 xmaux_n_input2 xmaux_n_pdiode xmaux_n_source
   let share[count] = 100 * onoise_total.m.xota.$device$pmos ^ 2 / onoise_total ^ 2
   set labels = ( $labels ota_$device )
   let count = count + 1
 end
-foreach device xmswitch xmdiode xmclamp xmpulldown1 xmpulldown2 xmsink1 xmsink2 xmsink3 xmsink4 xmdiode_vcn
+foreach device xmsource1 xmsource2 xmaux_p_source1 xmaux_p_source2 xmaux_n_tail
+  let share[count] = 100 * onoise_total.m.xota.$device$pstd ^ 2 / onoise_total ^ 2
+  set labels = ( $labels ota_$device )
+  let count = count + 1
+end
+foreach device xmswitch xmdiode xmclamp xmpulldown1 xmpulldown2 xmpulldown3 xmsink1 xmsink_level xmsink_vcp xmsink_copy xmsink_vclampp
   let share[count] = 100 * onoise_total.m.xbias.$device$nmos ^ 2 / onoise_total ^ 2
   set labels = ( $labels bias_$device )
   let count = count + 1
 end
-foreach device xmpullup1 xmpullup2 xmreference xmreplica1 xmreplica2 xmreplica3 xmdiode_vcp xmsource1 xmsource2
+foreach device xmdiode_vcn xmdiode_vclampn xmcopy_vcn xmreplica_cascode xmreplica_mirror xmsink3 xmsink4
+  let share[count] = 100 * onoise_total.m.xbias.$device$nmos ^ 2 / onoise_total ^ 2
+  set labels = ( $labels bias_$device )
+  let count = count + 1
+end
+foreach device xmpullup1 xmpullup2 xmpullup3 xmreplica1 xmdiode_vcp xmcopy_vcp xmdiode_vclampp xmreplica_ibn
   let share[count] = 100 * onoise_total.m.xbias.$device$pmos ^ 2 / onoise_total ^ 2
+  set labels = ( $labels bias_$device )
+  let count = count + 1
+end
+foreach device xmreference xmlevel xmfeed_vrefp xmfollower xmfeed_vcn xmfeed_vclampn xmfeed_vrefn xmsource_ibn xmdecap_vbp
+  let share[count] = 100 * onoise_total.m.xbias.$device$pstd ^ 2 / onoise_total ^ 2
   set labels = ( $labels bias_$device )
   let count = count + 1
 end

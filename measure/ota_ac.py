@@ -1,4 +1,4 @@
-"""Phase margins of the OTA in its phi2, phi1 and reset networks."""
+"""Phase margins of the OTA and of its two auxiliary loops in the phi2, phi1 and reset networks."""
 
 import sys
 
@@ -7,13 +7,22 @@ from .waves import MeasureError
 
 NETWORKS = ("phi2", "phi1", "reset")
 
+# Each loop's tables: its file suffix, the probe's driver and load sides, and the probe's current
+LOOPS = {
+    "main": ("", "v(oo)", "v(load)", "i(vinj)"),
+    "aux_p": ("_aux_p", "v(aux_p)", "v(cascode_p)", "i(vinjp)"),
+    "aux_n": ("_aux_n", "v(aux_n)", "v(cascode_n)", "i(vinjn)"),
+}
 
-def network(folder, name):
-    voltages = waves.load(folder, f"tian_{name}_v.dat", ("frequency", "v(oo)", "v(load)"))
-    currents = waves.load(folder, f"tian_{name}_i.dat", ("frequency", "i(vinj)"))
+
+def network(folder, name, loop="main"):
+    """(unity-gain frequency in Hz, phase margin in degrees) of one loop in one network, or a reason for none."""
+    suffix, driver, load, probe = LOOPS[loop]
+    voltages = waves.load(folder, f"tian_{name}{suffix}_v.dat", ("frequency", driver, load))
+    currents = waves.load(folder, f"tian_{name}{suffix}_i.dat", ("frequency", probe))
     if currents["frequency"] != voltages["frequency"]:
-        raise MeasureError(f"the {name} injections were swept over different frequencies")
-    gains = loopgain.tian(voltages["frequency"], voltages["v(oo)"], voltages["v(load)"], currents["i(vinj)"])
+        raise MeasureError(f"the {name}{suffix} injections were swept over different frequencies")
+    gains = loopgain.tian(voltages["frequency"], voltages[driver], voltages[load], currents[probe])
     return loopgain.margin(voltages["frequency"], gains)
 
 
@@ -25,16 +34,44 @@ def lower(first, second):
     return min(first, second)
 
 
+def lowest(values):
+    result = values[0]
+    for value in values[1:]:
+        result = lower(result, value)
+    return result
+
+
+def megahertz(frequency, margin):
+    return margin if frequency is None else frequency / 1e6
+
+
+def auxiliary(folder, loop):
+    """The loop's lowest margin over the three networks, and its lowest unity-gain frequency in MHz."""
+    results = [network(folder, name, loop) for name in NETWORKS]
+    margin = lowest([value for _, value in results])
+    frequency = lowest([megahertz(*result) for result in results])
+    return margin, frequency
+
+
 def figures(folder):
     results = {name: network(folder, name) for name in NETWORKS}
     margins = {name: value for name, (_, value) in results.items()}
-    frequency = results["phi2"][0]
+    aux_p, ugf_aux_p = auxiliary(folder, "aux_p")
+    aux_n, ugf_aux_n = auxiliary(folder, "aux_n")
+    crossovers = [megahertz(*results[name]) for name in ("phi1", "reset")]
+    highest = next((value for value in crossovers if isinstance(value, str)), None) or max(crossovers)
     return {
         "pm_deg": margins["phi2"],
         "pm_phi1_deg": margins["phi1"],
         "pm_reset_deg": margins["reset"],
         "pm_hold_reset_deg": lower(margins["phi1"], margins["reset"]),
-        "ugf_mhz": margins["phi2"] if frequency is None else frequency / 1e6,
+        "ugf_mhz": megahertz(*results["phi2"]),
+        "ugf_hold_reset_mhz": highest,
+        "pm_aux_p_deg": aux_p,
+        "pm_aux_n_deg": aux_n,
+        "pm_aux_deg": lower(aux_p, aux_n),
+        "ugf_aux_p_mhz": ugf_aux_p,
+        "ugf_aux_n_mhz": ugf_aux_n,
     }
 
 

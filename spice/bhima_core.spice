@@ -4,8 +4,10 @@
 
 * ngspice ignores case, so no inner net may share a port's name (rst would be RST)
 xclk VDD VSS PHI1 PHI2 PD RST READY itime sleep sleepb p1 p1b p1d p1db p2 p2b p2d p2db reset resetb arm tout clkdrv
-xbias VDD VSS IBIAS sleep sleepb vbn vbp vcn vcp ibp ibn itime bias
-xota VDD VSS VCM x VOUT vbn vbp vcn vcp ota
+xbias VDD VSS IBIAS sleep sleepb vbn vbp vcn vcp ibp ibn itime vrefp vrefn vclampp vclampn bias
+* each auxiliary output and the cascode gate that it holds are two ports of the OTA, tied here, so that
+* the ota_ac bench can break those loops between them
+xota VDD VSS VCM x VOUT vbn vbp vcn vcp vrefp vrefn vclampp vclampn sleep sleepb aux_p aux_p aux_n aux_n ota
 xscnet VDD VSS VIN VCM x VOUT p1 p1b p1d p1db p2 p2b p2d p2db reset resetb scnet
 xbooster VDD VSS VIN VCM VOUT ibp ibn sleep sleepb p1 p1b p1d p1db p2 p2b p2d p2db arm tout booster
 
