@@ -7,10 +7,10 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: build netlists seq sim test unit signoff crossings clean
+.PHONY: build netlists seq layout sim test unit signoff crossings clean
 .DELETE_ON_ERROR:
 
-build: netlists seq
+build: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,15 @@ build/xschem/%.spice: xschem/%.sch tools/check_netlist.py
 	python3 tools/check_netlist.py $@
 
 seq: build/seq/seq.spice
+
+layout: build/layout/ota.gds
+
+# Magic writes the GDS from the kit's device generators; it runs in build/layout so that nothing lands in the tree.
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/ota.tcl > ota.log 2>&1 < /dev/null
+	@grep -q "layout written" build/layout/ota.log || { tail -20 build/layout/ota.log; exit 1; }
 
 build/seq/seq.spice: rtl/seq.sv synth/seq.ys synth/seq_spice.py
 	@mkdir -p build/seq

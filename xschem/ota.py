@@ -125,12 +125,6 @@ def draw():
     sheet.mim("Caux_n", 11 * STEP, -400, "aux_n", "VSS", side=2.5,
               note="unity gain above the reset crossover, 50 deg or more")
 
-    sheet.wire_loads([("fold1", "5f"), ("fold2", "5f"), ("drain1", "3f"), ("drain2", "3f"), ("mirror", "5f"),
-                      ("low1", "2f"), ("low2", "2f"), ("tail", "5f"), ("out", "10f"), ("inp", "5f"), ("inm", "5f"),
-                      ("vbn", "5f"), ("vbp", "5f"), ("vcn", "3f"), ("vcp", "3f"), ("aux_p", "3f"),
-                      ("cascode_p", "3f"), ("aux_n", "3f"), ("cascode_n", "3f"), ("aux_p_fold1", "2f"),
-                      ("aux_p_fold2", "2f"), ("aux_p_mirror", "2f"), ("aux_p_tail", "2f"), ("aux_n_tail", "2f"),
-                      ("aux_n_drain1", "2f"), ("aux_n_drain2", "2f"), ("aux_n_pmirror", "2f")], -600, 0, columns=14)
     return sheet
 
 

@@ -1,0 +1,330 @@
+# Layout of the folded-cascode OTA with gain-boosted output cascodes, matched to xschem/ota.sch
+
+# Device sizes, each close to the sheet's
+set INPUT_FINGER_W 8
+set INPUT_L 0.15
+set INPUT_UNIT_NF 2
+set INPUT_UNITS_PER_ROW 10
+set TAIL_UNITS 16
+set TAIL_W 5
+set TAIL_L 1
+set SOURCE_FINGER_W 2
+set SOURCE_L 0.5
+set SOURCE_UNIT_NF 7
+set SOURCE_UNITS_PER_ROW 5
+set CASCODE_IN_W 20
+set CASCODE_IN_L 0.15
+set CASCODE_IN_NF 4
+set CATCH_W 2
+set CATCH_L 0.15
+set CASCODE_P_W 30
+set CASCODE_P_L 0.5
+set CASCODE_P_NF 6
+set CASCODE_N_W 10
+set CASCODE_N_L 0.5
+set CASCODE_N_NF 2
+set MIRROR_UNIT_W 1
+set MIRROR_L 1
+set PULLDOWN_W 0.42
+set PULLDOWN_L 0.5
+set COUT_SIDE 13
+set AUX_P_TAIL_W 5
+set AUX_P_TAIL_L 1
+set AUX_P_INPUT_W 3
+set AUX_P_INPUT_L 0.15
+set AUX_P_SOURCE_W 8
+set AUX_P_SOURCE_L 0.5
+set AUX_P_SOURCE_NF 4
+set AUX_P_CASCODE_W 2
+set AUX_P_CASCODE_L 0.35
+set AUX_P_MIRROR_W 1
+set AUX_P_MIRROR_L 0.3
+set AUX_P_CLAMP_W 20
+set AUX_P_CLAMP_L 2
+set AUX_P_CLAMP_NF 4
+set AUX_P_PULLUP_W 0.42
+set AUX_P_PULLUP_L 0.35
+set CAUX_P_SIDE 3
+set AUX_N_TAIL_W 4
+set AUX_N_TAIL_L 0.5
+set AUX_N_TAIL_NF 2
+set AUX_N_INPUT_W 10
+set AUX_N_INPUT_L 0.5
+set AUX_N_INPUT_NF 2
+set AUX_N_NMOS_W 1
+set AUX_N_NMOS_L 0.5
+set AUX_N_PMOS_W 2
+set AUX_N_PMOS_L 0.5
+set AUX_N_CLAMP_W 0.42
+set AUX_N_CLAMP_L 3
+set AUX_N_PULLDOWN_W 0.42
+set AUX_N_PULLDOWN_L 0.5
+set CAUX_N_SIDE 2.5
+
+# Drawing helpers, in microns on Magic's 5 nm grid
+proc i {value} { return [expr {int(round($value * 200.0))}] }
+proc min {a b} { expr {$a < $b ? $a : $b} }
+proc max {a b} { expr {$a > $b ? $a : $b} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [i [min $x1 $x2]] [i [min $y1 $y2]] [i [max $x1 $x2]] [i [max $y1 $y2]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+proc via2 {x y} { square via2 $x $y 0.32 }
+proc via3 {x y} { square via3 $x $y 0.34 }
+
+# Devices from the kit's generators, each with its bounding box's left edge at x and its centre at y.
+# The generators take the width of one finger.
+proc mos {name model w l nf x y} {
+    global device
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0
+    select cell $name
+    set bounds [box values]
+    set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]
+    move to [i $x] [i [expr {$y - $height / 2.0}]]
+    select clear
+
+    set finger [expr {double($w)}]
+    if {$nf == 1} {
+        set pitch [expr {$l + 0.29}]
+    } else {
+        set pitch [max [expr {$l + 0.29}] 0.48]
+    }
+    set centre [expr {$x + $width / 2.0}]
+    set offset [expr {[string match p* $model] ? 0.32 : 0.275}]
+    dict set device $name [dict create x $centre y $y nf $nf l $l pitch $pitch half [expr {$finger / 2.0}] \
+        top [expr {$y + $finger / 2.0 + $offset}] bottom [expr {$y - $finger / 2.0 - $offset}] \
+        right [expr {$x + $width}]]
+
+    # Gate bars join every finger at both contact rows, since narrow fingers alternate their contacts
+    set reach [max [expr {$l / 2.0}] 0.165]
+    set left [expr {[finger $name 0] - $reach}]
+    set right [expr {[finger $name [expr {$nf - 1}]] + $reach}]
+    foreach row {top bottom} {
+        set row_y [dict get $device $name $row]
+        rect poly $left [expr {$row_y - 0.165}] $right [expr {$row_y + 0.165}]
+        set half [max [expr {($right - $left) / 2.0 - 0.02}] 0.2]
+        set middle [expr {($right + $left) / 2.0}]
+        rect metal1 [expr {$middle - $half}] [expr {$row_y - 0.115}] [expr {$middle + $half}] [expr {$row_y + 0.115}]
+    }
+    return [expr {$x + $width}]
+}
+
+proc get {name key} { global device; return [dict get $device $name $key] }
+
+proc finger {name k} {
+    expr {[get $name x] + ($k - ([get $name nf] - 1) / 2.0) * [get $name pitch]}
+}
+
+proc stripe {name k} {
+    set nf [get $name nf]
+    if {$nf == 1} {
+        return [expr {[get $name x] + ($k - 0.5) * ([get $name l] + 0.29)}]
+    }
+    expr {[get $name x] + ($k - $nf / 2.0) * [get $name pitch]}
+}
+
+# Tracks are horizontal metal2 at a fixed y, painted at the end over every via dropped on them
+proc track {name y} {
+    global tracks
+    dict set tracks $name [dict create y $y xs {}]
+}
+
+proc track_y {name} { global tracks; return [dict get $tracks $name y] }
+
+proc reach {name x} {
+    global tracks
+    dict with tracks $name { lappend xs $x }
+}
+
+# Source and drain stripes of one parity (0 the outer ones) dropped onto a track
+proc sd {name parity trackname} {
+    set y [track_y $trackname]
+    for {set k $parity} {$k <= [get $name nf]} {incr k 2} {
+        set x [stripe $name $k]
+        via1 $x $y
+        reach $trackname $x
+    }
+}
+
+# One stripe only
+proc sd1 {name k trackname} {
+    set x [stripe $name $k]
+    via1 $x [track_y $trackname]
+    reach $trackname $x
+}
+
+# Gate stub from a contact row to a channel track, over finger k
+proc gate {name row trackname {k -1}} {
+    if {$k < 0} {
+        set x [get $name x]
+    } else {
+        set x [finger $name $k]
+    }
+    set y [track_y $trackname]
+    set row_y [get $name $row]
+    rect metal1 [expr {$x - 0.115}] $row_y [expr {$x + 0.115}] $y
+    via1 $x $y
+    reach $trackname $x
+}
+
+# Spines are vertical metal3 joining tracks
+proc spine {x tracknames} {
+    set ys {}
+    foreach name $tracknames {
+        set y [track_y $name]
+        lappend ys $y
+        via2 $x $y
+        reach $name $x
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.16}] [lindex $ys 0] [expr {$x + 0.16}] [lindex $ys end]
+}
+
+proc paint_tracks {} {
+    global tracks
+    dict for {name entry} $tracks {
+        set xs [lsort -real [dict get $entry xs]]
+        if {[llength $xs] == 0} { error "track $name reaches nothing" }
+        set y [dict get $entry y]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
+    }
+}
+
+# Substrate and well taps as a contacted column of height h centred at (x, y)
+proc tap {kind x y h} {
+    set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    set top [expr {$y + $h / 2.0}]
+    set bottom [expr {$y - $h / 2.0}]
+    rect $diff [expr {$x - 0.205}] $bottom [expr {$x + 0.205}] $top
+    rect $contact [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
+    rect locali [expr {$x - 0.085}] [expr {$bottom + 0.04}] [expr {$x + 0.085}] [expr {$top - 0.04}]
+    rect viali [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
+    rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.06}] [expr {$x + 0.115}] [expr {$top - 0.06}]
+}
+
+proc port {net x y layer} {
+    box [i $x] [i $y] [i $x] [i $y]
+    label $net c $layer
+    port make
+}
+
+drc off
+snap internal
+load ota -force
+set device {}
+set tracks {}
+
+# Tail row: dummies at the ends, the sixteen tail units as one multi-finger device, the auxiliary tail
+set y_tail 4.0
+set x 1.3
+set x [expr {[mos tail_dummy_left nfet_01v8_lvt $TAIL_W $TAIL_L 1 $x $y_tail] + 0.45}]
+set x [expr {[mos Mtail nfet_01v8_lvt $TAIL_W $TAIL_L $TAIL_UNITS $x $y_tail] + 0.45}]
+set x [expr {[mos Maux_p_tail nfet_01v8_lvt $AUX_P_TAIL_W $AUX_P_TAIL_L 1 $x $y_tail] + 0.45}]
+set x [expr {[mos tail_dummy_right nfet_01v8_lvt $TAIL_W $TAIL_L 1 $x $y_tail] + 1.2}]
+
+# The clamp's well is tied to aux_p, so it sits in a well of its own
+set clamp_left $x
+set x [mos Maux_p_clamp pfet_01v8_lvt [expr {$AUX_P_CLAMP_W / $AUX_P_CLAMP_NF}] $AUX_P_CLAMP_L $AUX_P_CLAMP_NF $x $y_tail]
+set clamp_tap [expr {$x + 0.3}]
+tap n $clamp_tap $y_tail 5.0
+rect nwell $clamp_left [expr {$y_tail - 3.2}] [expr {$clamp_tap + 0.6}] [expr {$y_tail + 3.2}]
+set tail_row_right [expr {$clamp_tap + 0.6}]
+
+track bottom_vss 0.3
+track tail_vss [expr {$y_tail - 2.0}]
+track tail_tail [expr {$y_tail - 0.8}]
+track tail_aux [expr {$y_tail + 0.4}]
+track tail_aux_p [expr {$y_tail + 1.6}]
+track c1_vbn 7.45
+track c1_vclampp 8.05
+track c1_vss 8.65
+
+foreach dummy {tail_dummy_left tail_dummy_right} {
+    sd $dummy 0 tail_vss
+    sd $dummy 1 tail_vss
+    gate $dummy bottom bottom_vss
+}
+sd Mtail 0 tail_vss
+sd Mtail 1 tail_tail
+gate Mtail top c1_vbn
+sd1 Maux_p_tail 0 tail_vss
+sd1 Maux_p_tail 1 tail_aux
+gate Maux_p_tail top c1_vbn
+sd Maux_p_clamp 1 tail_vss
+sd Maux_p_clamp 0 tail_aux_p
+gate Maux_p_clamp top c1_vclampp
+via1 $clamp_tap [track_y tail_aux_p]
+reach tail_aux_p $clamp_tap
+
+# Input pair: two rows of two-finger units in common centroid, dummies at the ends
+set y_input_low 13.6
+set y_input_high 24.6
+set pattern_low {1 2 2 1 1 2 2 1 1 2}
+set pattern_high {2 1 1 2 2 1 1 2 2 1}
+foreach row {low high} {
+    set y [set y_input_$row]
+    set x 1.3
+    set x [expr {[mos input_dummy_${row}_left nfet_01v8_lvt $INPUT_FINGER_W $INPUT_L 1 $x $y] + 0.45}]
+    set unit 0
+    foreach side [set pattern_$row] {
+        incr unit
+        set x [expr {[mos Minput${side}_${row}_$unit nfet_01v8_lvt $INPUT_FINGER_W $INPUT_L \
+             $INPUT_UNIT_NF $x $y] + 0.45}]
+    }
+    set x [mos input_dummy_${row}_right nfet_01v8_lvt $INPUT_FINGER_W $INPUT_L 1 $x $y]
+    track ${row}_tail [expr {$y - 3.2}]
+    track ${row}_drain1 [expr {$y - 2.0}]
+    track ${row}_drain2 [expr {$y - 0.8}]
+    track ${row}_vss [expr {$y + 3.0}]
+}
+set input_right $x
+track c2_inp 18.6
+track c2_inm 19.2
+
+foreach row {low high} {
+    set unit 0
+    foreach side [set pattern_$row] {
+        incr unit
+        set name Minput${side}_${row}_$unit
+        sd $name 0 ${row}_tail
+        sd $name 1 ${row}_drain$side
+        set net [expr {$side == 1 ? "c2_inp" : "c2_inm"}]
+        if {$row eq "low"} {
+            gate $name top $net 0
+        } else {
+            gate $name bottom $net 1
+        }
+    }
+    foreach dummy [list input_dummy_${row}_left input_dummy_${row}_right] {
+        sd $dummy 0 ${row}_vss
+        sd $dummy 1 ${row}_vss
+    }
+}
+gate input_dummy_low_left bottom c1_vss
+gate input_dummy_low_right bottom c1_vss
+
+# Input cascodes beside the upper input row
+set x [expr {$input_right + 2.6}]
+set x [expr {[mos Mcascode5 nfet_01v8_lvt [expr {$CASCODE_IN_W / $CASCODE_IN_NF}] $CASCODE_IN_L $CASCODE_IN_NF $x $y_input_high] + 0.45}]
+set x [mos Mcascode6 nfet_01v8_lvt [expr {$CASCODE_IN_W / $CASCODE_IN_NF}] $CASCODE_IN_L $CASCODE_IN_NF $x $y_input_high]
+set cascode_right $x
+track high_fold1 [expr {$y_input_high + 0.4}]
+track high_fold2 [expr {$y_input_high + 1.6}]
+sd Mcascode5 0 high_drain1
+sd Mcascode5 1 high_fold1
+sd Mcascode6 0 high_drain2
+sd Mcascode6 1 high_fold2
