@@ -78,9 +78,16 @@ proc square {layer x y side} {
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     square via1 $x $y 0.26
 }
-proc via2 {x y} { square via2 $x $y 0.32 }
+
+# Metal2 is widened along the tracks and metal3 along the spines for the vias' enclosures
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] [expr {$y + 0.19}]
+    square via2 $x $y 0.28
+}
 proc via3 {x y} { square via3 $x $y 0.34 }
 
 # Devices from the kit's generators, each with its bounding box's left edge at x and its centre at y.
@@ -106,7 +113,7 @@ proc mos {name model w l nf x y} {
     set offset [expr {[string match p* $model] ? 0.32 : 0.275}]
     dict set device $name [dict create x $centre y $y nf $nf l $l pitch $pitch half [expr {$finger / 2.0}] \
         top [expr {$y + $finger / 2.0 + $offset}] bottom [expr {$y - $finger / 2.0 - $offset}] \
-        right [expr {$x + $width}]]
+        left $x right [expr {$x + $width}]]
 
     # Gate bars join every finger at both contact rows, since narrow fingers alternate their contacts
     set reach [max [expr {$l / 2.0}] 0.165]
@@ -190,7 +197,37 @@ proc spine {x tracknames} {
         reach $name $x
     }
     set ys [lsort -real $ys]
-    rect metal3 [expr {$x - 0.16}] [lindex $ys 0] [expr {$x + 0.16}] [lindex $ys end]
+    rect metal3 [expr {$x - 0.17}] [lindex $ys 0] [expr {$x + 0.17}] [lindex $ys end]
+}
+
+# Stripes of one parity joined at dy from the row centre and led into the gap on one side, where a
+# spine runs up or down to the tracks named. Each gap holds one spine from either neighbour, 0.7 um apart.
+proc pin {name parity side dy tracknames} {
+    set y [expr {[get $name y] + $dy}]
+    set xs {}
+    for {set k $parity} {$k <= [get $name nf]} {incr k 2} {
+        set x [stripe $name $k]
+        via1 $x $y
+        lappend xs $x
+    }
+    if {$side eq "right"} {
+        set spine_x [expr {[get $name right] + 0.2}]
+    } else {
+        set spine_x [expr {[get $name left] - 0.2}]
+    }
+    lappend xs $spine_x
+    set xs [lsort -real $xs]
+    rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.13}]
+    via2 $spine_x $y
+    set ys [list $y]
+    foreach trackname $tracknames {
+        set track_y [track_y $trackname]
+        lappend ys $track_y
+        via2 $spine_x $track_y
+        reach $trackname $spine_x
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$spine_x - 0.17}] [lindex $ys 0] [expr {$spine_x + 0.17}] [lindex $ys end]
 }
 
 proc paint_tracks {} {
@@ -199,7 +236,7 @@ proc paint_tracks {} {
         set xs [lsort -real [dict get $entry xs]]
         if {[llength $xs] == 0} { error "track $name reaches nothing" }
         set y [dict get $entry y]
-        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
+        rect metal2 [expr {[lindex $xs 0] - 0.19}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.13}]
     }
 }
 
@@ -328,3 +365,132 @@ sd Mcascode5 0 high_drain1
 sd Mcascode5 1 high_fold1
 sd Mcascode6 0 high_drain2
 sd Mcascode6 1 high_fold2
+
+# Spines of the input rows
+set tail_spine [expr {$input_right + 0.6}]
+spine $tail_spine {tail_tail low_tail high_tail}
+spine [expr {$input_right + 1.3}] {low_drain1 high_drain1}
+spine [expr {$input_right + 2.0}] {low_drain2 high_drain2}
+
+# Output branch and auxiliary amplifiers' NMOS row, with channel tracks below (c3) and above (c4)
+track c3_vss 29.6
+track c3_vdd 30.2
+track c3_pd 30.8
+foreach net {vcn cascode_n pdb vrefp vclampn} { track c3_$net 31.4 }
+track c3_fold1 32.0
+track c3_aux_p_tail 32.0
+track c3_fold2 32.6
+set y_branch 36.1
+foreach net {mirror aux_p_mirror aux_n_drain1 aux_n_drain2 aux_n} { track c4_$net 39.6 }
+track c4_low2 40.2
+track c4_aux_p 40.2
+track c4_low1 40.8
+track c4_vdd 40.8
+track c4_out 41.4
+
+gate input_dummy_high_left top c3_vss
+gate input_dummy_high_right top c3_vss
+gate Mcascode5 top c3_vdd
+gate Mcascode6 top c3_vdd
+
+set gap 1.1
+set x 1.3
+foreach {name model w l nf} [list \
+    Mpulldown nfet_01v8_lvt $PULLDOWN_W $PULLDOWN_L 1 \
+    mirror_dummy_left nfet_01v8_lvt $MIRROR_UNIT_W $MIRROR_L 1 \
+    Mmirror2_left nfet_01v8_lvt $MIRROR_UNIT_W $MIRROR_L 1 \
+    Mmirror1 nfet_01v8_lvt $MIRROR_UNIT_W $MIRROR_L 2 \
+    Mmirror2_right nfet_01v8_lvt $MIRROR_UNIT_W $MIRROR_L 1 \
+    mirror_dummy_right nfet_01v8_lvt $MIRROR_UNIT_W $MIRROR_L 1 \
+    Mcascode3 nfet_01v8_lvt [expr {$CASCODE_N_W / $CASCODE_N_NF}] $CASCODE_N_L $CASCODE_N_NF \
+    Mcascode4 nfet_01v8_lvt [expr {$CASCODE_N_W / $CASCODE_N_NF}] $CASCODE_N_L $CASCODE_N_NF \
+    Mcatch1 nfet_01v8_lvt $CATCH_W $CATCH_L 1 \
+    Mcatch2 nfet_01v8_lvt $CATCH_W $CATCH_L 1 \
+    corridor {} 0 0 0 \
+    Maux_p_input2 nfet_01v8_lvt $AUX_P_INPUT_W $AUX_P_INPUT_L 1 \
+    Maux_p_input1 nfet_01v8_lvt $AUX_P_INPUT_W $AUX_P_INPUT_L 1 \
+    Maux_p_mirror1 nfet_01v8_lvt $AUX_P_MIRROR_W $AUX_P_MIRROR_L 1 \
+    Maux_p_mirror2 nfet_01v8_lvt $AUX_P_MIRROR_W $AUX_P_MIRROR_L 1 \
+    Maux_n_diode1 nfet_01v8_lvt $AUX_N_NMOS_W $AUX_N_NMOS_L 1 \
+    Maux_n_turn nfet_01v8_lvt $AUX_N_NMOS_W $AUX_N_NMOS_L 1 \
+    Maux_n_diode2 nfet_01v8_lvt $AUX_N_NMOS_W $AUX_N_NMOS_L 1 \
+    Maux_n_sink nfet_01v8_lvt $AUX_N_NMOS_W $AUX_N_NMOS_L 1 \
+    Maux_n_pulldown nfet_01v8_lvt $AUX_N_PULLDOWN_W $AUX_N_PULLDOWN_L 1 \
+    Maux_n_clamp nfet_01v8_lvt $AUX_N_CLAMP_W $AUX_N_CLAMP_L 1] {
+    if {$name eq "corridor"} {
+        # Spines of fold1, fold2, aux_p_tail and aux_p pass the row here
+        set corridor $x
+        set x [expr {$x + 2.8}]
+        continue
+    }
+    set x [expr {[mos $name $model $w $l $nf $x $y_branch] + $gap}]
+}
+set branch_right [expr {$x - $gap}]
+set fold1_spine [expr {$corridor + 0.0}]
+set fold2_spine [expr {$corridor + 0.7}]
+set aux_p_tail_spine [expr {$corridor + 1.4}]
+set aux_p_spine [expr {$corridor + 2.1}]
+
+# Pins: left stripes into the left gap, right stripes into the right gap
+pin Mpulldown 0 left 0 {c3_vss}
+pin Mpulldown 1 right 0 {c4_mirror}
+gate Mpulldown bottom c3_pd
+foreach dummy {mirror_dummy_left mirror_dummy_right} {
+    pin $dummy 0 left 0 {c3_vss}
+    pin $dummy 1 right 0 {c3_vss}
+    gate $dummy bottom c3_vss
+}
+pin Mmirror2_left 0 left 0 {c3_vss}
+pin Mmirror2_left 1 right 0 {c4_low2}
+gate Mmirror2_left top c4_mirror
+pin Mmirror1 0 left -0.25 {c3_vss}
+pin Mmirror1 1 right 0.25 {c4_low1}
+gate Mmirror1 top c4_mirror
+pin Mmirror2_right 0 left 0 {c4_low2}
+pin Mmirror2_right 1 right 0 {c3_vss}
+gate Mmirror2_right top c4_mirror
+pin Mcascode3 0 left -0.5 {c4_low1}
+pin Mcascode3 1 right 0.5 {c4_mirror}
+gate Mcascode3 bottom c3_vcn
+pin Mcascode4 0 left -0.5 {c4_low2}
+pin Mcascode4 1 right 0.5 {c4_out}
+gate Mcascode4 bottom c3_cascode_n
+pin Mcatch1 0 left -0.3 {c3_fold1}
+pin Mcatch1 1 right 0.3 {c4_vdd}
+gate Mcatch1 bottom c3_pdb
+pin Mcatch2 0 left -0.3 {c3_fold2}
+pin Mcatch2 1 right 0.3 {c4_vdd}
+gate Mcatch2 bottom c3_pdb
+pin Maux_p_input2 0 left -0.3 {c3_aux_p_tail}
+gate Maux_p_input2 bottom c3_vrefp
+pin Maux_p_input1 0 left -0.3 {c3_aux_p_tail}
+gate Maux_p_input1 bottom c3_fold2
+pin Maux_p_mirror1 0 left 0 {c3_vss}
+pin Maux_p_mirror1 1 right 0 {c4_aux_p_mirror}
+gate Maux_p_mirror1 top c4_aux_p_mirror
+pin Maux_p_mirror2 0 left 0 {c3_vss}
+pin Maux_p_mirror2 1 right 0 {c4_aux_p}
+gate Maux_p_mirror2 top c4_aux_p_mirror
+pin Maux_n_diode1 0 left 0 {c3_vss}
+pin Maux_n_diode1 1 right 0 {c4_aux_n_drain1}
+gate Maux_n_diode1 top c4_aux_n_drain1
+pin Maux_n_turn 0 left 0 {c3_vss}
+gate Maux_n_turn top c4_aux_n_drain1
+pin Maux_n_diode2 0 left 0 {c3_vss}
+pin Maux_n_diode2 1 right 0 {c4_aux_n_drain2}
+gate Maux_n_diode2 top c4_aux_n_drain2
+pin Maux_n_sink 0 left 0 {c3_vss}
+pin Maux_n_sink 1 right 0 {c4_aux_n}
+gate Maux_n_sink top c4_aux_n_drain2
+pin Maux_n_pulldown 0 left 0 {c3_vss}
+pin Maux_n_pulldown 1 right 0 {c4_aux_n}
+gate Maux_n_pulldown bottom c3_pd
+pin Maux_n_clamp 0 left 0 {c4_aux_n}
+pin Maux_n_clamp 1 right 0 {c4_vdd}
+gate Maux_n_clamp bottom c3_vclampn
+
+paint_tracks
+select top cell
+gds write ota.gds
+puts "layout written"
+quit -noprompt

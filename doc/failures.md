@@ -63,3 +63,9 @@ Each failure met while building the first cut, with its cause and its fix. Every
 **Zero-input charge at the corners (open).** q_idle is -430 fC at ss_cold and +343 fC at ff_hot, against -28 fC at tt. The P output's drain sits near 0.4 V while the plain diode's VSG spans 0.30 V to 0.71 V across corners, so the P mirror's gain drifts by -14% to +4%, and that acts on about 110 uA of idle output current for the whole timeout. A cascoded input diode cut ss_cold to -117 fC in a scratch run.
 
 **M3 below saturation at tt, ss_hot and ff_hot (open).** vb tracks the PMOS threshold and the N mirror's gate tracks the NMOS threshold, so M3's margin is -70 mV to -186 mV except at ss_cold.
+
+## Layout
+
+**Fingers 16 times too long.** The first placement of the tail drew fingers of 80 um, because Magic's device generator takes the width of one finger and the script passed the device's whole width. Fix: the script passes the finger width (the sheet's W over nf) to every generator call.
+
+**Pins of narrow single-finger devices too close.** The two stripes of a 0.15 um single-finger device are only 0.44 um apart, so two via1 landings at the same height broke the metal2 spacing. Fix: such a device takes its source and drain at heights 0.6 um apart.
