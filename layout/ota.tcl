@@ -88,7 +88,22 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] [expr {$y + 0.19}]
     square via2 $x $y 0.28
 }
-proc via3 {x y} { square via3 $x $y 0.34 }
+proc via3 {x y} {
+    square metal3 $x $y 0.52
+    square metal4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# A metal4 riser lands on a track through stacked vias
+proc drop {trackname x} {
+    set y [track_y $trackname]
+    via2 $x $y
+    via3 $x $y
+    reach $trackname $x
+    return $y
+}
+
+proc riser {x y1 y2} { rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 
 # Devices from the kit's generators, each with its bounding box's left edge at x and its centre at y.
 # The generators take the width of one finger.
@@ -253,7 +268,7 @@ proc tap {kind x y h} {
     rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.06}] [expr {$x + 0.115}] [expr {$top - 0.06}]
 }
 
-proc port {net x y layer} {
+proc port_label {net x y layer} {
     box [i $x] [i $y] [i $x] [i $y]
     label $net c $layer
     port make
@@ -426,10 +441,10 @@ foreach {name model w l nf} [list \
     set x [expr {[mos $name $model $w $l $nf $x $y_branch] + $gap}]
 }
 set branch_right [expr {$x - $gap}]
-set fold1_spine [expr {$corridor + 0.0}]
-set fold2_spine [expr {$corridor + 0.7}]
-set aux_p_tail_spine [expr {$corridor + 1.4}]
-set aux_p_spine [expr {$corridor + 2.1}]
+set fold1_spine [expr {$corridor - 0.2}]
+set fold2_spine [expr {$corridor + 0.5}]
+set aux_p_tail_spine [expr {$corridor + 1.2}]
+set aux_p_spine [expr {$corridor + 1.9}]
 
 # Pins: left stripes into the left gap, right stripes into the right gap
 pin Mpulldown 0 left 0 {c3_vss}
@@ -489,7 +504,197 @@ pin Maux_n_clamp 0 left 0 {c4_aux_n}
 pin Maux_n_clamp 1 right 0 {c4_vdd}
 gate Maux_n_clamp bottom c3_vclampn
 
+# PMOS rows in one well: cascodes and auxiliary PMOS (P3), then the two rows of folding sources (P1, P2)
+set y_cascode 46.0
+set y_source_low 54.6
+set y_source_high 58.6
+track c4_aux_n_pmirror 41.4
+track c4_low2_right 42.0
+track c6_vcp 49.6
+foreach net {cascode_p vrefn aux_n_pmirror} { track c6_$net 50.2 }
+track c6_pdb 50.8
+track c6_aux_p_fold1 50.8
+track c6_aux_p_fold2 51.4
+track c6_vdd 52.0
+track c6_aux_n_tail 52.6
+track c5_vbp 56.6
+track top_vdd 60.6
+foreach net {fold1 fold2 mirror out} dy {-1.8 -0.6 0.6 1.8} { track p3_$net [expr {$y_cascode + $dy}] }
+pin Maux_p_input2 1 right 0.3 {c6_aux_p_fold1}
+pin Maux_p_input1 1 right 0.3 {c6_aux_p_fold2}
+pin Maux_n_turn 1 right 0 {c4_aux_n_pmirror}
+
+set x 13.0
+set x [expr {[mos Mcascode1 pfet_01v8_lvt [expr {$CASCODE_P_W / $CASCODE_P_NF}] $CASCODE_P_L $CASCODE_P_NF $x $y_cascode] + 0.45}]
+mos Mcascode2 pfet_01v8_lvt [expr {$CASCODE_P_W / $CASCODE_P_NF}] $CASCODE_P_L $CASCODE_P_NF $x $y_cascode
+mos Maux_p_pullup pfet_01v8_lvt $AUX_P_PULLUP_W $AUX_P_PULLUP_L 1 29.3 $y_cascode
+mos Maux_p_cascode1 pfet_01v8_lvt $AUX_P_CASCODE_W $AUX_P_CASCODE_L 1 34.3 $y_cascode
+mos Maux_p_cascode2 pfet_01v8_lvt $AUX_P_CASCODE_W $AUX_P_CASCODE_L 1 36.5 $y_cascode
+set x [expr {[mos Maux_n_input1 pfet_01v8_lvt [expr {$AUX_N_INPUT_W / $AUX_N_INPUT_NF}] $AUX_N_INPUT_L $AUX_N_INPUT_NF 38.9 $y_cascode] + 1.1}]
+set x [expr {[mos Maux_n_input2 pfet_01v8_lvt [expr {$AUX_N_INPUT_W / $AUX_N_INPUT_NF}] $AUX_N_INPUT_L $AUX_N_INPUT_NF $x $y_cascode] + 1.1}]
+set x [expr {[mos Maux_n_pdiode pfet_01v8_lvt $AUX_N_PMOS_W $AUX_N_PMOS_L 1 $x $y_cascode] + 1.1}]
+mos Maux_n_source pfet_01v8_lvt $AUX_N_PMOS_W $AUX_N_PMOS_L 1 $x $y_cascode
+
+sd Mcascode1 0 p3_fold1
+sd Mcascode1 1 p3_mirror
+gate Mcascode1 top c6_vcp
+sd Mcascode2 0 p3_fold2
+sd Mcascode2 1 p3_out
+gate Mcascode2 top c6_cascode_p
+spine [finger Mcascode1 3] {p3_mirror c4_mirror}
+spine [expr {[get Mcascode4 right] + 0.2}] {p3_out c4_out}
+
+pin Maux_p_pullup 0 left 0 {c6_vdd}
+pin Maux_p_pullup 1 right 0 {c4_aux_p}
+gate Maux_p_pullup top c6_pdb
+pin Maux_p_cascode1 0 left 0.5 {c6_aux_p_fold1}
+pin Maux_p_cascode1 1 right -0.5 {c4_aux_p_mirror}
+gate Maux_p_cascode1 top c6_vcp
+pin Maux_p_cascode2 0 left 0.5 {c6_aux_p_fold2}
+pin Maux_p_cascode2 1 right -0.5 {c4_aux_p}
+gate Maux_p_cascode2 top c6_vcp
+pin Maux_n_input1 1 left -0.5 {c4_aux_n_drain1}
+pin Maux_n_input1 0 right 0.5 {c6_aux_n_tail}
+gate Maux_n_input1 bottom c4_low2_right
+pin Maux_n_input2 0 left -0.5 {c6_aux_n_tail}
+pin Maux_n_input2 1 right 0.5 {c4_aux_n_drain2}
+gate Maux_n_input2 top c6_vrefn
+pin Maux_n_pdiode 0 left 0 {c6_vdd}
+pin Maux_n_pdiode 1 right 0 {c4_aux_n_pmirror c6_aux_n_pmirror}
+gate Maux_n_pdiode top c6_aux_n_pmirror
+pin Maux_n_source 0 left 0 {c6_vdd}
+pin Maux_n_source 1 right 0 {c4_aux_n}
+gate Maux_n_source top c6_aux_n_pmirror
+spine 21.64 {c4_low2 c4_low2_right}
+
+# Folding sources: Msource1 (A) and Msource2 (B) in rows ABABA over BABAB, dummies at the ends
+set pattern_low {1 2 1 2 1}
+set pattern_high {2 1 2 1 2}
+foreach row {low high} {
+    set y [set y_source_$row]
+    track p_${row}_vdd [expr {$y - 0.6}]
+    track p_${row}_fold1 $y
+    track p_${row}_fold2 [expr {$y + 0.6}]
+    set x 1.3
+    set x [expr {[mos source_dummy_${row}_left pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 1 $x $y] + 0.45}]
+    set unit 0
+    foreach side [set pattern_$row] {
+        incr unit
+        set name Msource${side}_${row}_$unit
+        set x [expr {[mos $name pfet_01v8 $SOURCE_FINGER_W $SOURCE_L $SOURCE_UNIT_NF $x $y] + 0.45}]
+        sd $name 0 p_${row}_vdd
+        sd $name 1 p_${row}_fold$side
+        gate $name [expr {$row eq "low" ? "top" : "bottom"}] c5_vbp
+    }
+    set x [expr {[mos source_dummy_${row}_right pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 1 $x $y] + 1.5}]
+    set source_right_$row $x
+    foreach dummy [list source_dummy_${row}_left source_dummy_${row}_right] {
+        sd $dummy 0 p_${row}_vdd
+        sd $dummy 1 p_${row}_vdd
+        gate $dummy [expr {$row eq "low" ? "bottom" : "top"}] [expr {$row eq "low" ? "c6_vdd" : "top_vdd"}]
+    }
+}
+spine $fold1_spine {high_fold1 c3_fold1 p3_fold1 p_low_fold1 p_high_fold1}
+spine $fold2_spine {high_fold2 c3_fold2 p3_fold2 p_low_fold2 p_high_fold2}
+spine $aux_p_tail_spine {tail_aux c3_aux_p_tail}
+spine $aux_p_spine {tail_aux_p c4_aux_p}
+
+# Auxiliary amplifiers' sources at the ends of the source rows
+track p_low_aux_p_fold1 $y_source_low
+track p_low_aux_p_fold2 [expr {$y_source_low + 0.6}]
+track p_high_aux_n_tail $y_source_high
+set x [expr {[mos Maux_p_source1 pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 4 $source_right_low $y_source_low] + 0.45}]
+mos Maux_p_source2 pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 4 $x $y_source_low
+mos Maux_n_tail pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 2 $source_right_high $y_source_high
+foreach {name net} {Maux_p_source1 aux_p_fold1 Maux_p_source2 aux_p_fold2} {
+    sd $name 0 p_low_vdd
+    sd $name 1 p_low_$net
+    gate $name top c5_vbp
+}
+sd Maux_n_tail 0 p_high_vdd
+sd Maux_n_tail 1 p_high_aux_n_tail
+gate Maux_n_tail bottom c5_vbp
+spine [finger Maux_p_source1 0] {c6_aux_p_fold1 p_low_aux_p_fold1}
+spine [finger Maux_p_source2 3] {c6_aux_p_fold2 p_low_aux_p_fold2}
+spine [expr {[get Maux_n_input1 right] + 0.2}] {c6_aux_n_tail p_high_aux_n_tail}
+
+# Well and taps
+set vdd_spine 53.6
+set vss_spine 0.3
+rect nwell 0.1 42.5 53.4 61.2
+foreach x {0.65 52.9} {
+    tap n $x 51.9 17.8
+    foreach name {c6_vdd p_low_vdd p_high_vdd top_vdd} {
+        via1 $x [track_y $name]
+        reach $name $x
+    }
+}
+tap p 0.65 19.0 36.4
+foreach name {tail_vss c1_vss low_vss high_vss c3_vss} {
+    via1 0.65 [track_y $name]
+    reach $name 0.65
+}
+spine $vss_spine {bottom_vss tail_vss c1_vss low_vss high_vss c3_vss}
+spine $vdd_spine {c3_vdd c4_vdd c6_vdd p_low_vdd p_high_vdd top_vdd}
+
+# Output and auxiliary capacitors, bottom plates to VSS through metal4
+proc mim {name side x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side guard 0
+    select cell $name
+    move to [i $x] [i $y]
+    select clear
+}
+# The plates keep 1.4 um from unrelated metal3, and the bottom plates' risers land between the pins above
+set cout_x 31.5
+set cout_y 8.0
+mim Cout $COUT_SIDE $cout_x $cout_y
+set caux_p_x 39.0
+set caux_p_y 23.0
+mim Caux_p $CAUX_P_SIDE $caux_p_x $caux_p_y
+set caux_n_x 47.0
+set caux_n_y 23.0
+mim Caux_n $CAUX_N_SIDE $caux_n_x $caux_n_y
+
+set y [track_y c3_vss]
+foreach {side x y0} [list $COUT_SIDE $cout_x $cout_y $CAUX_P_SIDE $caux_p_x $caux_p_y $CAUX_N_SIDE $caux_n_x $caux_n_y] {
+    set strip [expr {$x + $side + 1.4}]
+    drop c3_vss $strip
+    riser $strip [expr {$y0 + 0.1}] $y
+}
+foreach {trackname x y0} [list c4_out 32.4 [expr {$cout_y + 1.0}] c4_aux_p 40.3 [expr {$caux_p_y + 1.0}] \
+        c4_aux_n 47.45 [expr {$caux_n_y + 1.0}]] {
+    riser $x $y0 [drop $trackname $x]
+}
+
+# Same-net pins a notch apart are joined
+rect metal3 [expr {[get Maux_p_mirror1 right] + 0.03}] [expr {[track_y c4_aux_p_mirror] - 0.19}] \
+    [expr {[get Maux_p_cascode1 right] + 0.37}] [expr {[track_y c4_aux_p_mirror] + 0.19}]
+rect metal2 [expr {[get Maux_p_mirror1 right] + 0.01}] [expr {[track_y c4_aux_p_mirror] - 0.16}] \
+    [expr {[get Maux_p_cascode1 right] + 0.39}] [expr {[track_y c4_aux_p_mirror] + 0.16}]
+
+# The power-down gate of the pull-up joins its twin below through metal4
+set pdb_riser 23.0
+drop c3_pdb $pdb_riser
+drop c6_pdb $pdb_riser
+riser $pdb_riser [track_y c3_pdb] [track_y c6_pdb]
+
 paint_tracks
+
+# Ports on the tracks' first vias and on the supply spines
+proc track_port {net trackname} {
+    global tracks
+    set x [lindex [lsort -real [dict get $tracks $trackname xs]] 0]
+    port_label $net $x [track_y $trackname] metal2
+}
+foreach {net trackname} {inp c2_inp inm c2_inm out c4_out vbn c1_vbn vbp c5_vbp vcn c3_vcn vcp c6_vcp
+        vrefp c3_vrefp vrefn c6_vrefn vclampp c1_vclampp vclampn c3_vclampn pd c3_pd pdb c3_pdb aux_p c4_aux_p
+        cascode_p c6_cascode_p aux_n c4_aux_n cascode_n c3_cascode_n} {
+    track_port $net $trackname
+}
+port_label VDD $vdd_spine [track_y top_vdd] metal3
+port_label VSS $vss_spine [track_y bottom_vss] metal3
+
 select top cell
 gds write ota.gds
 puts "layout written"
