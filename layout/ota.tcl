@@ -255,17 +255,30 @@ proc paint_tracks {} {
     }
 }
 
-# Substrate and well taps as a contacted column of height h centred at (x, y)
-proc tap {kind x y h} {
+# Substrate and well taps as a contacted strip 0.41 um wide, vertical or horizontal
+proc tap {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    set top [expr {$y + $h / 2.0}]
-    set bottom [expr {$y - $h / 2.0}]
-    rect $diff [expr {$x - 0.205}] $bottom [expr {$x + 0.205}] $top
-    rect $contact [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
-    rect locali [expr {$x - 0.085}] [expr {$bottom + 0.04}] [expr {$x + 0.085}] [expr {$top - 0.04}]
-    rect viali [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
-    rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.06}] [expr {$x + 0.115}] [expr {$top - 0.06}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    if {$x2 - $x1 < $y2 - $y1} {
+        rect locali [expr {$x1 + 0.12}] [expr {$y1 + 0.04}] [expr {$x2 - 0.12}] [expr {$y2 - 0.04}]
+        rect metal1 [expr {$x1 + 0.09}] [expr {$y1 + 0.06}] [expr {$x2 - 0.09}] [expr {$y2 - 0.06}]
+    } else {
+        rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
+        rect metal1 [expr {$x1 + 0.06}] [expr {$y1 + 0.09}] [expr {$x2 - 0.06}] [expr {$y2 - 0.09}]
+    }
+}
+
+# A tap column of height h centred at (x, y)
+proc tap_column {kind x y h} {
+    tap $kind [expr {$x - 0.205}] [expr {$y - $h / 2.0}] [expr {$x + 0.205}] [expr {$y + $h / 2.0}]
+}
+
+# A tap row from x1 to x2 at y
+proc tap_row {kind x1 x2 y} {
+    tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
 }
 
 proc port_label {net x y layer} {
@@ -292,7 +305,7 @@ set x [expr {[mos tail_dummy_right nfet_01v8_lvt $TAIL_W $TAIL_L 1 $x $y_tail] +
 set clamp_left $x
 set x [mos Maux_p_clamp pfet_01v8_lvt [expr {$AUX_P_CLAMP_W / $AUX_P_CLAMP_NF}] $AUX_P_CLAMP_L $AUX_P_CLAMP_NF $x $y_tail]
 set clamp_tap [expr {$x + 0.3}]
-tap n $clamp_tap $y_tail 5.0
+tap_column n $clamp_tap $y_tail 5.0
 rect nwell $clamp_left [expr {$y_tail - 3.2}] [expr {$clamp_tap + 0.6}] [expr {$y_tail + 3.2}]
 set tail_row_right [expr {$clamp_tap + 0.6}]
 
@@ -518,7 +531,7 @@ track c6_aux_p_fold2 51.4
 track c6_vdd 52.0
 track c6_aux_n_tail 52.6
 track c5_vbp 56.6
-track top_vdd 60.6
+track top_vdd 60.9
 foreach net {fold1 fold2 mirror out} dy {-1.8 -0.6 0.6 1.8} { track p3_$net [expr {$y_cascode + $dy}] }
 pin Maux_p_input2 1 right 0.3 {c6_aux_p_fold1}
 pin Maux_p_input1 1 right 0.3 {c6_aux_p_fold2}
@@ -618,22 +631,37 @@ spine [finger Maux_p_source1 0] {c6_aux_p_fold1 p_low_aux_p_fold1}
 spine [finger Maux_p_source2 3] {c6_aux_p_fold2 p_low_aux_p_fold2}
 spine [expr {[get Maux_n_input1 right] + 0.2}] {c6_aux_n_tail p_high_aux_n_tail}
 
-# Well and taps
+# Well and taps: every diffusion lies within 15 um of a tap, so rows of taps run along the well's edges and
+# substrate columns stand in the corridor and in a gap of the branch row
 set vdd_spine 53.6
 set vss_spine 0.3
-rect nwell 0.1 42.5 53.4 61.2
+rect nwell 0.1 42.1 53.4 61.3
+set stub [get Maux_n_input1 x]
+tap_row n 0.445 [expr {$stub - 0.5}] 42.55
+tap_row n [expr {$stub + 0.5}] 53.105 42.55
+tap_row n 0.445 53.105 [track_y top_vdd]
 foreach x {0.65 52.9} {
-    tap n $x 51.9 17.8
+    tap_column n $x 51.725 18.76
     foreach name {c6_vdd p_low_vdd p_high_vdd top_vdd} {
         via1 $x [track_y $name]
         reach $name $x
     }
 }
-tap p 0.65 19.0 36.4
+tap_column p 0.65 18.325 37.75
+tap_row p 0.445 28.32 -0.35
 foreach name {tail_vss c1_vss low_vss high_vss c3_vss} {
     via1 0.65 [track_y $name]
     reach $name 0.65
 }
+set corridor_tap [expr {$corridor + 0.73}]
+tap_column p $corridor_tap 22.5 29.0
+foreach name {low_vss high_vss c3_vss} {
+    via1 $corridor_tap [track_y $name]
+    reach $name $corridor_tap
+}
+set branch_tap [expr {[get Maux_n_sink right] + 0.55}]
+tap_column p $branch_tap 33.3 7.8
+via1 $branch_tap [track_y c3_vss]
 spine $vss_spine {bottom_vss tail_vss c1_vss low_vss high_vss c3_vss}
 spine $vdd_spine {c3_vdd c4_vdd c6_vdd p_low_vdd p_high_vdd top_vdd}
 
