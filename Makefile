@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: build netlists seq layout sim test unit signoff crossings clean
+.PHONY: build netlists seq layout png sim test unit signoff crossings clean
 .DELETE_ON_ERROR:
 
 build: netlists seq layout
@@ -32,6 +32,10 @@ build/layout/ota.gds: layout/ota.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/ota.tcl > ota.log 2>&1 < /dev/null
 	@grep -q "layout written" build/layout/ota.log || { tail -20 build/layout/ota.log; exit 1; }
+
+# The picture of the layout is committed, so it is drawn on request and not in the build
+png: build/layout/ota.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py build/layout/ota.gds doc/ota_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 build/seq/seq.spice: rtl/seq.sv synth/seq.ys synth/seq_spice.py
 	@mkdir -p build/seq
