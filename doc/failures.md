@@ -69,3 +69,11 @@ Each failure met while building the first cut, with its cause and its fix. Every
 **Fingers 16 times too long.** The first placement of the tail drew fingers of 80 um, because Magic's device generator takes the width of one finger and the script passed the device's whole width. Fix: the script passes the finger width (the sheet's W over nf) to every generator call.
 
 **Pins of narrow single-finger devices too close.** The two stripes of a 0.15 um single-finger device are only 0.44 um apart, so two via1 landings at the same height broke the metal2 spacing. Fix: such a device takes its source and drain at heights 0.6 um apart.
+
+**Capacitor plates too close to the spines.** Magic's capm.11 rule keeps a MIM top plate 1.34 um from any metal3 of another net, and the first placement put Cout and Caux_p within 1 um of the auxiliary spines and of each other. Fix: the capacitors moved right and up, clear of the corridor, and their bottom-plate risers land on the VSS track between the branch row's pins.
+
+**Latch-up rules with taps at the edges only.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the first layout tapped the substrate and the well only at the block's left and right edges, so 140 diffusions in the middle failed. Fix: rows of well taps along the bottom and top edges of the PMOS well, a substrate row below the tail row and substrate columns in the corridor and in a gap of the branch row.
+
+**Hold and reset phase margin lost on the extracted layout (open).** `signoff sim` of `ota_ac` gives a hold and reset margin of 44.6 deg at tt and 34.3 deg at ss_cold on the extracted OTA, against 57.6 deg and 53.8 deg on the schematic. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. Of that, about 12 fF is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, and about 13 fF is the source rows' tracks and the spine up to them. With the folding nodes' wiring taken out of the extracted netlist the margin at ss_cold returns to 44.9 deg, and the input drains, the auxiliary nets and the output branch together give another 8 deg. So the wiring cannot be cut far enough. Fewer, wider source fingers or a lower crossover in the hold and reset networks must win the margin back. The layout moves this figure the wrong way.
+
+**Gain bench voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and the extracted netlist numbers its devices afresh, so ngspice rejects the run and the gain row is not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
