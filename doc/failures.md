@@ -76,4 +76,4 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Hold and reset phase margin lost on the extracted layout (open).** `signoff sim` of `ota_ac` gives a hold and reset margin of 44.6 deg at tt and 34.3 deg at ss_cold on the extracted OTA, against 57.6 deg and 53.8 deg on the schematic. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. Of that, about 12 fF is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, and about 13 fF is the source rows' tracks and the spine up to them. With the folding nodes' wiring taken out of the extracted netlist the margin at ss_cold returns to 44.9 deg, and the input drains, the auxiliary nets and the output branch together give another 8 deg. So the wiring cannot be cut far enough. Fewer, wider source fingers or a lower crossover in the hold and reset networks must win the margin back. The layout moves this figure the wrong way.
 
-**Gain bench voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and the extracted netlist numbers its devices afresh, so ngspice rejects the run and the gain row is not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
+**Gain and noise benches voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and `noise` lists each OTA device's share of the output noise by name. The extracted netlist numbers its devices afresh, so ngspice rejects both runs and the gain and noise rows are not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
