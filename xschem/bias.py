@@ -60,7 +60,7 @@ def draw():
     sheet.pfet("Mcopy_vcp", 2 * STEP, -800, W=1.88, L=0.5, D="vcp_copy", G="vcp_copy", S="vrefp", B="VDD",
                note="as Mdiode_vcp")
     unit_n("Msink_copy", 3 * STEP, -800, D="vcp_copy", L=8, note="2 uA")
-    sheet.pfet("Mdiode_vclampp", 4 * STEP, -800, W=80, L=2, nf=16, D="vclampp", G="vclampp", S="vcp_copy",
+    sheet.pfet("Mdiode_vclampp", 4 * STEP, -800, W=32, L=1, nf=8, D="vclampp", G="vclampp", S="vcp_copy",
                B="vcp_copy", note="the clamp's fingers, four times as many")
     sheet.nfet("Msink_vclampp", 5 * STEP, -800, W=0.42, L=20, D="vclampp", G="vbn", S="VSS", B="VSS",
                note="50 nA, deep weak inversion in the diode")

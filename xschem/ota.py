@@ -92,8 +92,8 @@ def draw():
 
     # The clamp carries about 40 nA at the output's level and the amplifier's whole 10 uA some 0.2 V above
     # it, on a falling step, where fold2 collapses. Its well is tied to aux_p, as in its bias replica.
-    sheet.pfet("Maux_p_clamp", 9 * STEP, -700, W=20, L=2, nf=4, D="VSS", G="vclampp", S="aux_p", B="aux_p",
-               note="long, so that drain-induced barrier lowering does not move its threshold")
+    sheet.pfet("Maux_p_clamp", 9 * STEP, -700, W=8, L=1, nf=2, D="VSS", G="vclampp", S="aux_p", B="aux_p",
+               note="small, its gate and well load aux_p; L = 1 um keeps drain-induced barrier lowering low")
     sheet.pfet("Maux_p_pullup", 10 * STEP, -700, W=0.42, L=0.35, D="aux_p", G="pdb", S="VDD", B="VDD",
                note="turns the PMOS cascode off in power-down")
     sheet.mim("Caux_p", 11 * STEP, -700, "aux_p", "VSS", side=3,
