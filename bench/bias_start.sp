@@ -33,20 +33,33 @@ vibn ibn 0 0
 .control
 tran 0.2n 1400n
 
-* each line's last moment more than 3% from its final value, the mean over the last 100 ns, from PD falling
+* each line's last moment more than 3% from its final value (its mean over the last 100 ns), from PD falling
 let pd_fall = 350.5e-9
-let final_window = time ge 1300e-9
+let window = time ge 1300e-9
+let last = length(time) - 1
 let bias_start_ns = 0
-foreach line v(vbn) v(vbp) v(vcn) v(vcp) v(vrefp) v(vrefn) v(vclampp) v(vclampn) v(aux_p) v(aux_n) v(out) i(vibp) i(vitime) i(vibn)
-  let wave = $line
-  let final = sum(wave * final_window) / sum(final_window)
-  let outside = abs(wave - final) gt 0.03 * abs(final)
+foreach line vbn vbp vcn vcp vrefp vrefn vclampp vclampn aux_p aux_n out
+  let area = integ(v($line) * window)
+  let final = area[last] / 100e-9
+  let outside = abs(v($line) - final) gt 0.03 * abs(final)
   let settled_ns = (vecmax(outside * time) - pd_fall) * 1e9
-  echo start_$line_ns = $&settled_ns
+  let start_{$line}_ns = settled_ns
   if settled_ns gt bias_start_ns
     let bias_start_ns = settled_ns
   end
 end
+foreach line vibp vitime vibn
+  let area = integ(i($line) * window)
+  let final = area[last] / 100e-9
+  let outside = abs(i($line) - final) gt 0.03 * abs(final)
+  let settled_ns = (vecmax(outside * time) - pd_fall) * 1e9
+  let start_{$line}_ns = settled_ns
+  if settled_ns gt bias_start_ns
+    let bias_start_ns = settled_ns
+  end
+end
+print start_vbn_ns start_vbp_ns start_vcn_ns start_vcp_ns start_vrefp_ns start_vrefn_ns start_vclampp_ns
+print start_vclampn_ns start_aux_p_ns start_aux_n_ns start_out_ns start_vibp_ns start_vitime_ns start_vibn_ns
 print bias_start_ns
 .endc
 .end

@@ -60,10 +60,10 @@ def draw():
     sheet.pfet("Mcopy_vcp", 2 * STEP, -800, W=1.88, L=0.5, D="vcp_copy", G="vcp_copy", S="vrefp", B="VDD",
                note="as Mdiode_vcp")
     unit_n("Msink_copy", 3 * STEP, -800, D="vcp_copy", L=8, note="2 uA")
-    sheet.pfet("Mdiode_vclampp", 4 * STEP, -800, W=32, L=1, nf=8, D="vclampp", G="vclampp", S="vcp_copy",
-               B="vcp_copy", note="the clamp's fingers, four times as many")
-    sheet.nfet("Msink_vclampp", 5 * STEP, -800, W=0.42, L=20, D="vclampp", G="vbn", S="VSS", B="VSS",
-               note="50 nA, deep weak inversion in the diode")
+    sheet.pfet("Mdiode_vclampp", 4 * STEP, -800, W=32, L=0.5, nf=32, D="vclampp", G="vclampp", S="vcp_copy",
+               B="vcp_copy", note="32 fingers as the clamp's one")
+    sheet.nfet("Msink_vclampp", 5 * STEP, -800, W=0.42, L=2, D="vclampp", G="vbn", S="VSS", B="VSS",
+               note="0.4 uA, so that vclampp restarts in time")
 
     # vcn, and vclampn one clamp VGS above a copy of it
     sheet.heading("vcn and vclampn", 0, -650)
@@ -96,8 +96,8 @@ def draw():
     sheet.heading("decoupling", 5 * STEP, -350)
     sheet.pfet("Mdecap_vbp", 5 * STEP, -200, W=10, L=10, D="VDD", G="vbp", S="VDD", B="VDD", model="pfet_01v8",
                note="0.8 pF gate to VDD")
-    for index, (net, side) in enumerate((("vrefp", 10), ("vrefn", 8), ("vcp", 8), ("vcn", 8), ("level", 5),
-                                         ("vclampp", 5), ("vclampn", 5))):
+    for index, (net, side) in enumerate((("vrefp", 10), ("vrefn", 4), ("vcp", 8), ("vcn", 4), ("level", 5),
+                                         ("vclampp", 2), ("vclampn", 3))):
         sheet.mim(f"Cdecap_{net}", (6 + index) * STEP, -200, net, "VSS", side=side)
 
     sheet.wire_loads([("IBIAS", "10f"), ("vbn", "20f"), ("vbp", "20f"), ("vcn", "10f"), ("vcp", "10f"),

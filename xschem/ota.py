@@ -90,14 +90,15 @@ def draw():
     sheet.nfet("Maux_p_mirror2", 8 * STEP, -700, W=1, L=0.3, D="aux_p", G="aux_p_mirror", S="VSS", B="VSS",
                note="output swings down to 0.2 V")
 
-    # The clamp carries about 40 nA at the output's level and the amplifier's whole 10 uA some 0.2 V above
-    # it, on a falling step, where fold2 collapses. Its well is tied to aux_p, as in its bias replica.
-    sheet.pfet("Maux_p_clamp", 9 * STEP, -700, W=8, L=1, nf=2, D="VSS", G="vclampp", S="aux_p", B="aux_p",
-               note="small, its gate and well load aux_p; L = 1 um keeps drain-induced barrier lowering low")
+    # The clamp carries a thirty-second of its replica's current at the output's level, and takes the
+    # amplifier's current once aux_p rises well above that level on a falling step, where fold2 collapses.
+    # Its well is tied to aux_p, as in its bias replica.
+    sheet.pfet("Maux_p_clamp", 9 * STEP, -700, W=1, L=0.5, D="VSS", G="vclampp", S="aux_p", B="aux_p",
+               note="one finger of the replica, small because its gate and well load aux_p")
     sheet.pfet("Maux_p_pullup", 10 * STEP, -700, W=0.42, L=0.35, D="aux_p", G="pdb", S="VDD", B="VDD",
                note="turns the PMOS cascode off in power-down")
     sheet.mim("Caux_p", 11 * STEP, -700, "aux_p", "VSS", side=3,
-              note="unity gain above the reset crossover, 55 deg or more")
+              note="unity gain above the reset crossover, 50 deg or more")
 
     # auxiliary amplifier of the NMOS cascode: PMOS input, mirrored to a push-pull output
     sheet.heading("auxiliary amplifier of the NMOS cascode", 0, -550)
