@@ -52,7 +52,7 @@ def draw():
     sheet.nfet("Mcatch2", 3 * STEP, -1000, W=2, L=0.15, D="VDD", G="pdb", S="fold2", B="VSS",
                note="off in normal operation and in power-down")
 
-    # output branch, 7.5 uA a side
+    # output branch, 13 uA a side at tt
     sheet.heading("output branch and mirror", 5 * STEP, -1150)
     sheet.pfet("Mcascode1", 5 * STEP, -1000, W=30, L=0.5, nf=6, D="mirror", G="vcp", S="fold1", B="VDD",
                note="weak inversion, as Mcascode2")

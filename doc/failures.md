@@ -28,7 +28,13 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **No operating point for .noise.** The noise analysis found no operating point of its own and wrote no integrated plot. Fix: a `.nodeset` of 0.9 V on x and VOUT.
 
-**DC gain 52 dB at tt and 35 dB at ss_hot (open).** The low-Vt PMOS has a gm/gds of only 8 to 30 at the 0.15 V to 0.3 V left for each device at 1.62 V, and at ss_hot with VOUT at 1.25 V the output cascode sits at its saturation edge. Longer devices load the folding node and lose the reset margin. A gain-boosted output cascode or a second stage is needed.
+**DC gain 52 dB at tt and 35 dB at ss_hot.** The low-Vt PMOS has a gm/gds of only 8 to 30 at the 0.15 V to 0.3 V left for each device at 1.62 V, and at ss_hot with VOUT at 1.25 V the output cascode sat at its saturation edge. Longer devices load the folding node and lose the reset margin. Fix: weak-inversion output cascodes whose levels come from replicas, each held by an auxiliary amplifier. With the auxiliary amplifiers disabled, a scratch deck of the schematic gives the plain branch 55.1 dB at tt, 55.4 dB at ss_cold, 48.0 dB at ss_hot and 53.5 dB at ff_hot, lowest at 1.25 V. `signoff sim` of `ota_dc` then gives 73.7 dB at ss_hot, the lowest corner.
+
+**Auxiliary loop slower than the reset loop.** The PMOS cascode's amplifier crossed unity at 80 MHz to 112 MHz (`signoff sim` of `ota_ac`), under the phi1 and reset crossovers of 108 MHz to 166 MHz, because the gate and well of its 20 um by 2 um clamp loaded aux_p. Fix: a clamp of one 1 um finger, with its replica diode drawn in 1 um fingers alike.
+
+**vclampp restarting in 907 ns at tt.** Its replica diode was fed 50 nA, so vclampp slewed down to its level long after the other lines had settled. Fix: 0.4 uA in a diode of 32 fingers, so that the clamp still carries a thirty-second of it at the output's level. This moved the gain the wrong way, from 75.0 dB to 73.7 dB at ss_hot, since the clamp at L = 0.5 um leaks more than its replica at the output's drain voltage.
+
+**Saturation margins not read.** In an ngspice control block `$model[vds]` reads as an element of a list, so the `ota_dc` deck found no device. Fix: each suffix variable carries its bracket.
 
 **Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C (open).** At that crossing `make crossings` gives the OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V falls 5.7% short once the idle cycle's drift is taken off, so the guard withholds its settling. The gain near the top of the range is the cause, as in the gain failure above.
 
