@@ -34,6 +34,8 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **vclampp restarting in 907 ns at tt.** Its replica diode was fed 50 nA, so vclampp slewed down to its level long after the other lines had settled. Fix: 0.4 uA in a diode of 32 fingers, so that the clamp still carries a thirty-second of it at the output's level. This moved the gain the wrong way, from 75.0 dB to 73.7 dB at ss_hot, since the clamp at L = 0.5 um leaks more than its replica at the output's drain voltage.
 
+**aux_p 0.39 V above its level on falling steps (open).** In `top` at ss_cold fold2 falls to 0.76 V on each falling 0.5 V step, and aux_p rises from 0.71 V to 1.11 V, against an aim of 150 mV. The one-finger clamp needs that much to take the amplifier's current. aux_n stays within 0.19 V of its level. The falling steps still settle in 46.0 ns, under the rising steps' 50.3 ns (`signoff sim` of `top` at ss_cold). A wider clamp loads aux_p and slows vclampp's restart, as in the two entries above.
+
 **Saturation margins not read.** In an ngspice control block `$model[vds]` reads as an element of a list, so the `ota_dc` deck found no device. Fix: each suffix variable carries its bracket.
 
 **Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C (open).** At that crossing `make crossings` gives the OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V falls 5.7% short once the idle cycle's drift is taken off, so the guard withholds its settling. The gain near the top of the range is the cause, as in the gain failure above.
