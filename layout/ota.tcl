@@ -39,9 +39,8 @@ set AUX_P_CASCODE_W 2
 set AUX_P_CASCODE_L 0.35
 set AUX_P_MIRROR_W 1
 set AUX_P_MIRROR_L 0.3
-set AUX_P_CLAMP_W 20
-set AUX_P_CLAMP_L 2
-set AUX_P_CLAMP_NF 4
+set AUX_P_CLAMP_W 1
+set AUX_P_CLAMP_L 0.5
 set AUX_P_PULLUP_W 0.42
 set AUX_P_PULLUP_L 0.35
 set CAUX_P_SIDE 3
@@ -299,23 +298,13 @@ set x 1.3
 set x [expr {[mos tail_dummy_left nfet_01v8_lvt $TAIL_W $TAIL_L 1 $x $y_tail] + 0.45}]
 set x [expr {[mos Mtail nfet_01v8_lvt $TAIL_W $TAIL_L $TAIL_UNITS $x $y_tail] + 0.45}]
 set x [expr {[mos Maux_p_tail nfet_01v8_lvt $AUX_P_TAIL_W $AUX_P_TAIL_L 1 $x $y_tail] + 0.45}]
-set x [expr {[mos tail_dummy_right nfet_01v8_lvt $TAIL_W $TAIL_L 1 $x $y_tail] + 1.2}]
-
-# The clamp's well is tied to aux_p, so it sits in a well of its own
-set clamp_left $x
-set x [mos Maux_p_clamp pfet_01v8_lvt [expr {$AUX_P_CLAMP_W / $AUX_P_CLAMP_NF}] $AUX_P_CLAMP_L $AUX_P_CLAMP_NF $x $y_tail]
-set clamp_tap [expr {$x + 0.3}]
-tap_column n $clamp_tap $y_tail 5.0
-rect nwell $clamp_left [expr {$y_tail - 3.2}] [expr {$clamp_tap + 0.6}] [expr {$y_tail + 3.2}]
-set tail_row_right [expr {$clamp_tap + 0.6}]
+mos tail_dummy_right nfet_01v8_lvt $TAIL_W $TAIL_L 1 $x $y_tail
 
 track bottom_vss 0.3
 track tail_vss [expr {$y_tail - 2.0}]
 track tail_tail [expr {$y_tail - 0.8}]
 track tail_aux [expr {$y_tail + 0.4}]
-track tail_aux_p [expr {$y_tail + 1.6}]
 track c1_vbn 7.45
-track c1_vclampp 8.05
 track c1_vss 8.65
 
 foreach dummy {tail_dummy_left tail_dummy_right} {
@@ -329,11 +318,6 @@ gate Mtail top c1_vbn
 sd1 Maux_p_tail 0 tail_vss
 sd1 Maux_p_tail 1 tail_aux
 gate Maux_p_tail top c1_vbn
-sd Maux_p_clamp 1 tail_vss
-sd Maux_p_clamp 0 tail_aux_p
-gate Maux_p_clamp top c1_vclampp
-via1 $clamp_tap [track_y tail_aux_p]
-reach tail_aux_p $clamp_tap
 
 # Input pair: two rows of two-finger units in common centroid, dummies at the ends
 set y_input_low 13.6
@@ -393,6 +377,19 @@ sd Mcascode5 0 high_drain1
 sd Mcascode5 1 high_fold1
 sd Mcascode6 0 high_drain2
 sd Mcascode6 1 high_fold2
+
+# The clamp's well is tied to aux_p, so it sits in a well of its own beside the corridor, where aux_p passes
+set y_clamp 25.8
+set clamp_tap 30.6
+mos Maux_p_clamp pfet_01v8_lvt $AUX_P_CLAMP_W $AUX_P_CLAMP_L 1 31.2 $y_clamp
+tap_column n $clamp_tap $y_clamp 1.6
+rect nwell 30.1 [expr {$y_clamp - 1.3}] [expr {[get Maux_p_clamp right] + 0.16}] [expr {$y_clamp + 1.3}]
+track clamp_aux_p [expr {$y_clamp - 0.3}]
+track clamp_vclampp [expr {$y_clamp + 1.6}]
+sd1 Maux_p_clamp 0 clamp_aux_p
+via1 $clamp_tap [track_y clamp_aux_p]
+reach clamp_aux_p $clamp_tap
+gate Maux_p_clamp top clamp_vclampp
 
 # Spines of the input rows
 set tail_spine [expr {$input_right + 0.6}]
@@ -489,6 +486,7 @@ gate Mcatch1 bottom c3_pdb
 pin Mcatch2 0 left -0.3 {c3_fold2}
 pin Mcatch2 1 right 0.3 {c4_vdd}
 gate Mcatch2 bottom c3_pdb
+pin Maux_p_clamp 1 right 0.3 {c3_vss}
 pin Maux_p_input2 0 left -0.3 {c3_aux_p_tail}
 gate Maux_p_input2 bottom c3_vrefp
 pin Maux_p_input1 0 left -0.3 {c3_aux_p_tail}
@@ -610,7 +608,7 @@ foreach row {low high} {
 spine $fold1_spine {high_fold1 c3_fold1 p3_fold1 p_low_fold1 p_high_fold1}
 spine $fold2_spine {high_fold2 c3_fold2 p3_fold2 p_low_fold2 p_high_fold2}
 spine $aux_p_tail_spine {tail_aux c3_aux_p_tail}
-spine $aux_p_spine {tail_aux_p c4_aux_p}
+spine $aux_p_spine {clamp_aux_p c4_aux_p}
 
 # Auxiliary amplifiers' sources at the ends of the source rows
 track p_low_aux_p_fold1 $y_source_low
@@ -716,7 +714,7 @@ proc track_port {net trackname} {
     port_label $net $x [track_y $trackname] metal2
 }
 foreach {net trackname} {inp c2_inp inm c2_inm out c4_out vbn c1_vbn vbp c5_vbp vcn c3_vcn vcp c6_vcp
-        vrefp c3_vrefp vrefn c6_vrefn vclampp c1_vclampp vclampn c3_vclampn pd c3_pd pdb c3_pdb aux_p c4_aux_p
+        vrefp c3_vrefp vrefn c6_vrefn vclampp clamp_vclampp vclampn c3_vclampn pd c3_pd pdb c3_pdb aux_p c4_aux_p
         cascode_p c6_cascode_p aux_n c4_aux_n cascode_n c3_cascode_n} {
     track_port $net $trackname
 }
