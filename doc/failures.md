@@ -78,10 +78,12 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Pins of narrow single-finger devices too close.** The two stripes of a 0.15 um single-finger device are only 0.44 um apart, so two via1 landings at the same height broke the metal2 spacing. Fix: such a device takes its source and drain at heights 0.6 um apart.
 
+**Long aux_p wire.** The first layout kept the clamp in the tail row, so aux_p ran 35 um up the corridor and carried 27 fF of wiring, more than Caux_p itself. Fix: the one-finger clamp sits in a well of its own beside the corridor, where aux_p passes, and the wiring fell to 13 fF.
+
 **Capacitor plates too close to the spines.** Magic's capm.11 rule keeps a MIM top plate 1.34 um from any metal3 of another net, and the first placement put Cout and Caux_p within 1 um of the auxiliary spines and of each other. Fix: the capacitors moved right and up, clear of the corridor, and their bottom-plate risers land on the VSS track between the branch row's pins.
 
-**Latch-up rules with taps at the edges only.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the first layout tapped the substrate and the well only at the block's left and right edges, so 140 diffusions in the middle failed. Fix: rows of well taps along the bottom and top edges of the PMOS well, a substrate row below the tail row and substrate columns in the corridor and in a gap of the branch row.
+**Latch-up rules with taps at the edges only.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the first layout tapped the substrate and the well only at the block's left and right edges, so Magic reported 140 violations in the middle of the block. Fix: rows of well taps along the bottom and top edges of the PMOS well, a substrate row below the tail row and substrate columns in the corridor and in a gap of the branch row.
 
-**Hold and reset phase margin lost on the extracted layout (open).** `signoff sim` of `ota_ac` gives a hold and reset margin of 44.6 deg at tt and 34.3 deg at ss_cold on the extracted OTA, against 57.6 deg and 53.8 deg on the schematic. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. Of that, about 12 fF is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, and about 13 fF is the source rows' tracks and the spine up to them. With the folding nodes' wiring taken out of the extracted netlist the margin at ss_cold returns to 44.9 deg, and the input drains, the auxiliary nets and the output branch together give another 8 deg. So the wiring cannot be cut far enough. Fewer, wider source fingers or a lower crossover in the hold and reset networks must win the margin back. The layout moves this figure the wrong way.
+**Hold, reset and auxiliary phase margins lost on the extracted layout (open).** `signoff sim` of `ota_ac` on the extracted OTA gives a hold and reset margin of 43.5 deg at tt and 31.3 deg at ss_cold, against 59.2 deg and 55.7 deg on the schematic, and the PMOS cascode's auxiliary loop falls from 51.0 deg to 30.8 deg at ss_cold. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. About 12 fF of it is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, and about 13 fF is the source rows' tracks and the spine up to them. With the folding nodes' wiring taken out of the extracted netlist, ss_cold returns to 44.7 deg and 46.0 deg, so the wiring cannot be cut far enough. Fewer, wider source fingers, which shorten both the stripes and the rows, and a sheet that budgets the drawn folding nodes must win the margin back. The layout moves these figures the wrong way.
 
 **Gain and noise benches voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and `noise` lists each OTA device's share of the output noise by name. The extracted netlist numbers its devices afresh, so ngspice rejects both runs and the gain and noise rows are not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
