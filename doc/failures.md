@@ -84,6 +84,6 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Latch-up rules with taps at the edges only.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the first layout tapped the substrate and the well only at the block's left and right edges, so Magic reported 140 violations in the middle of the block. Fix: rows of well taps along the bottom and top edges of the PMOS well, a substrate row below the tail row and substrate columns in the corridor and in a gap of the branch row.
 
-**Hold, reset and auxiliary phase margins lost on the extracted layout (open).** `signoff sim` of `ota_ac` on the extracted OTA gives a hold and reset margin of 43.5 deg at tt and 31.3 deg at ss_cold, against 59.2 deg and 55.7 deg on the schematic, and the PMOS cascode's auxiliary loop falls from 51.0 deg to 30.8 deg at ss_cold. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. About 12 fF of it is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, and about 13 fF is the source rows' tracks and the spine up to them. With the folding nodes' wiring taken out of the extracted netlist, ss_cold returns to 44.7 deg and 46.0 deg, so the wiring cannot be cut far enough. Fewer, wider source fingers, which shorten both the stripes and the rows, and a sheet that budgets the drawn folding nodes must win the margin back. The layout moves these figures the wrong way.
+**Hold, reset and auxiliary phase margins lost on the extracted layout (open).** `signoff sim` of `ota_ac` on the extracted OTA gives a hold and reset margin of 43.5 deg at tt and 31.3 deg at ss_cold, against 59.2 deg and 55.7 deg on the schematic, and the PMOS cascode's auxiliary loop falls from 51.0 deg to 30.8 deg at ss_cold. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. The source rows and the spine above the cascode row give about 26 fF of it. Some 10 fF of that is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, each beside two VDD stripes, and lifting the rows' tracks from metal2 to metal4 in a scratch layout saved only 1.4 fF. With the folding nodes' wiring taken out of the extracted netlist, ss_cold returns to 44.7 deg and 46.0 deg, so the wiring cannot be cut far enough. Fewer, wider source fingers, which shorten both the stripes and the rows, and a sheet that budgets the drawn folding nodes must win the margin back. The layout moves these figures the wrong way.
 
 **Gain and noise benches voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and `noise` lists each OTA device's share of the output noise by name. The extracted netlist numbers its devices afresh, so ngspice rejects both runs and the gain and noise rows are not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
