@@ -85,6 +85,10 @@ While PD is high every phase is low, every branch is off and VOUT is held on CI.
 | `seq` | `rtl/seq.sv` | Wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written out as SPICE |
 | `bhima_core`, `bhima` | `spice/` | The hand-written levels above the leaves |
 
+The OTA is also drawn, by the Magic script `layout/ota.tcl`, which places the kit's device generators in a fixed floorplan and draws every wire. The input pair and the folding sources are interdigitated in common centroid with dummies at the ends, and the NMOS mirror is a common-centroid row. The block is 53.7 um by 62.0 um. Its layout matches the sheet, and every row that uses the OTA runs on its extracted netlist. `signoff/ota.toml` holds the drawn block to the gain row on its own.
+
+![Layout of the OTA](doc/ota_layout.png)
+
 Each leaf's sheet `xschem/<block>.sch` is typed out by its script, which holds the sizes and the reason for each. Edit the script and run it, never the sheet; `tests/test_schematics.py` fails when the two differ. The benches are plain ngspice decks in `bench/`, and the figures that ngspice's own `meas` cannot give are computed by the Python package `measure/`, which has its own tests.
 
 ## Building and testing
@@ -93,7 +97,8 @@ The project needs the machine's `signoff` command, the project's sign-off tool, 
 
 | Command | What it does |
 |---|---|
-| `make build` | Netlists the five leaf sheets and synthesises the sequencer to SPICE |
+| `make build` | Netlists the five leaf sheets, synthesises the sequencer to SPICE and draws the OTA's layout |
+| `make png` | Draws `doc/ota_layout.png` from the OTA's layout |
 | `make sim` | Builds, then runs `top` at tt and prints its figures |
 | `make test` | What CI runs: builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
@@ -114,4 +119,4 @@ The two `mc` times are for two seeds run side by side. At reltol 1e-5 and 1e-6 t
 
 ## Open items
 
-`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the layout of the OTA and the booster, the planted faults, a DONE detector that trips, and the runs at the crossings of the specification's ranges. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.
+`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the layout of the booster, the planted circuit and logic faults, a DONE detector that trips, and the runs at the crossings of the specification's ranges. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.
