@@ -4,14 +4,12 @@
 set INPUT_FINGER_W 8
 set INPUT_L 0.15
 set INPUT_UNIT_NF 2
-set INPUT_UNITS_PER_ROW 10
 set TAIL_UNITS 16
 set TAIL_W 5
 set TAIL_L 1
 set SOURCE_FINGER_W 2
 set SOURCE_L 0.5
 set SOURCE_UNIT_NF 7
-set SOURCE_UNITS_PER_ROW 5
 set CASCODE_IN_W 20
 set CASCODE_IN_L 0.15
 set CASCODE_IN_NF 4
@@ -614,9 +612,10 @@ spine $aux_p_spine {clamp_aux_p c4_aux_p}
 track p_low_aux_p_fold1 $y_source_low
 track p_low_aux_p_fold2 [expr {$y_source_low + 0.6}]
 track p_high_aux_n_tail $y_source_high
-set x [expr {[mos Maux_p_source1 pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 4 $source_right_low $y_source_low] + 0.45}]
-mos Maux_p_source2 pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 4 $x $y_source_low
-mos Maux_n_tail pfet_01v8 $SOURCE_FINGER_W $SOURCE_L 2 $source_right_high $y_source_high
+set aux_p_source_finger [expr {$AUX_P_SOURCE_W / $AUX_P_SOURCE_NF}]
+set x [expr {[mos Maux_p_source1 pfet_01v8 $aux_p_source_finger $AUX_P_SOURCE_L $AUX_P_SOURCE_NF $source_right_low $y_source_low] + 0.45}]
+mos Maux_p_source2 pfet_01v8 $aux_p_source_finger $AUX_P_SOURCE_L $AUX_P_SOURCE_NF $x $y_source_low
+mos Maux_n_tail pfet_01v8 [expr {$AUX_N_TAIL_W / $AUX_N_TAIL_NF}] $AUX_N_TAIL_L $AUX_N_TAIL_NF $source_right_high $y_source_high
 foreach {name net} {Maux_p_source1 aux_p_fold1 Maux_p_source2 aux_p_fold2} {
     sd $name 0 p_low_vdd
     sd $name 1 p_low_$net
