@@ -40,6 +40,8 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C (open).** At that crossing `make crossings` gives the OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V falls 5.7% short once the idle cycle's drift is taken off, so the guard withholds its settling. The gain near the top of the range is the cause, as in the gain failure above.
 
+**ota_dc and noise void on the extracted OTA.** Both benches probed the OTA's devices by their sheet names, and the extracted netlist numbers its devices afresh, so ngspice stopped on the first probe and neither `ota_gain` nor `noise` was measured on the layout. Net names survive extraction. Fix: `ota_dc` reads each auxiliary-amplifier device's VDS and VDS,sat from a probe replica of the same model and size in the testbench, whose terminals are ideal copies of the OTA's node voltages, so it draws nothing from the OTA. On the schematic the replicas give every device's margin as the direct probes did, within 1 nV at tt and ss_hot. `tests/test_ota_dc_replicas.py` holds the replicas to the sheet's sizes and nets. The noise bench now writes every contributor's integrated noise, and `measure.noise` sums the shares by top-level instance and names the five largest single contributors by whatever names the run gives. On the extracted OTA, `signoff sim` of `ota_dc` gives 74.1 dB at ss_hot, the lowest of the four corners, and `noise` gives 96.1 uVrms at tt and 85 C. The layout moves the noise the wrong way, from 93.9 uVrms on the schematic, and the bias's share rises from 3.3% to 4.5%.
+
 ## Switched-capacitor network, clock driver and sequencer
 
 **Drift of -15 mV to +26 mV a cycle.** S4's channel charge reached C1's top plate. Fix: S4's NMOS width set against S2's, 30 um against 12 um.
