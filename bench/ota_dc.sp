@@ -26,9 +26,10 @@ vibn ibn 0 0
 * inm = out - vsweep, so out follows VCM + vsweep while inp stays at VCM
 vsweep out inm dc 0
 
-* Copies of the OTA's nets for the probe replicas. Extraction numbers the OTA's devices afresh and keeps its
-* net names, so each auxiliary-amplifier device is probed through a replica of its size outside the OTA,
-* whose terminals are held at the OTA's node voltages by ideal sources and draw nothing from the OTA.
+* copies of the OTA's nets
+* Each auxiliary-amplifier device is read from a probe replica of its size outside the OTA, because extraction
+* numbers the OTA's devices afresh and keeps only its net names. The replicas' terminals are ideal copies of the
+* OTA's node voltages, so they draw nothing from the OTA.
 ecopy_VDD copy_VDD 0 vdd_ota 0 1
 ecopy_vbn copy_vbn 0 vbn 0 1
 ecopy_vbp copy_vbp 0 vbp 0 1
