@@ -13,16 +13,18 @@ PORTS = [
     ("in", "arm"), ("in", "tout"),
 ]
 
+
 # W and L in um
 SIZES = {
-    "bias_p": (16, 1), "bias_n": (4, 1),
-    "amplifier_n": (4, 0.5), "amplifier_p": (7, 1),
-    "mirror_p": (16, 0.5), "mirror_n": (16, 0.5),
-    "replica_p": (8, 0.5), "replica_n": (8, 0.5),
-    "cascode_p": (8, 0.5), "cascode_n": (4, 0.5),
-    "replica_cascode_p": (4, 0.5), "replica_cascode_n": (2, 0.5),
-    "follower_p": (12, 0.5), "follower_n": (8, 0.5),
-    "reservoir": (10, 6),
+    "bias_p": (16, 1), "bias_n": (4, 1), "feed": (8, 1), "window_source": (8, 1),
+    "amplifier_n": (4, 0.5), "amplifier_p": (8, 0.35),
+    "mirror_p": (4, 0.35), "mirror_n": (5, 0.25), "dummy_n": (10, 0.25),
+    "cascode_p": (8, 0.35), "cascode_n": (4, 0.35),
+    "level_p": (0.75, 0.35), "level_n": (1, 0.25), "level_cascode_p": (1.6, 0.35), "level_cascode_n": (0.8, 0.35),
+    "level_source": (1, 1), "level_sink": (0.42, 1.68), "gate_sink": (0.42, 1.05),
+    "leg_source": (8, 1), "leg_sink": (2, 1), "follower_n": (1, 0.15), "follower_p": (1, 0.35),
+    "sense_low_n": (1, 0.15), "sense_low_p": (0.42, 0.35), "sense_high_n": (0.42, 0.35), "sense_high_p": (1.68, 0.15),
+    "reservoir": (10, 6), "decoupling": (5, 4),
     "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (8, 0.35),
     "switch3_n": (8, 0.15), "switch3_p": (16, 0.35),
     "pass_n": (1, 0.15), "pass_p": (1, 0.35), "off_p": (1, 0.15), "off_n": (1, 0.15),
@@ -33,18 +35,20 @@ SIZES = {
     "driver_n": (2, 0.15), "driver_p": (4, 0.15),
     "pull_n": (0.42, 0.15), "pull_p": (0.42, 0.35),
 }
-COUNTS = {"M1": 3, "M2": 2, "M3": 4, "M4": 2}
+COUNTS = {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "gate_level": 3}
 
 # cap_mim_m3_1 sides in um
 C2_SIDE = 11
-KICK_SIDES = {"P": 9, "N": 6}
+KICK_SIDES = {"P": 5.5, "N": 4}
+WINDOW_SIDE = 3
 
 NMOS_LVT, PMOS_LVT, NMOS_STANDARD, PMOS_HVT = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8_hvt"
 COLUMNS, COLUMN_WIDTH, ROW_HEIGHT, TOP = 6, 480, 200, -700
 
-WIRE_LOADS = {"a": "70f", "vb": "60f", "pfollow": "10f", "nfollow": "10f", "gp": "15f", "gn": "15f",
+WIRE_LOADS = {"a": "70f", "vb": "60f", "vp": "10f", "plevel": "10f", "nlevel": "10f", "pstack": "3f", "nstack": "3f", "gp": "15f", "gn": "15f",
               "pmid": "15f", "nmid": "15f", "pcas": "10f", "ncas": "10f", "en": "10f", "enb": "10f",
               "ctop": "5f", "cbottom": "5f", "ngate": "5f", "close3": "5f", "close3b": "5f"}
+
 
 
 class GridSheet(Sheet):
@@ -109,11 +113,11 @@ def draw():
     sheet.ports(PORTS, -500, -800)
 
     sheet.group("bias mirrors and power down")
-    sheet.pmos("MBP", "bias_p", "ibp", "ibp", "VDD", "VDD", "ibp diode, wide so the feed keeps its headroom")
-    sheet.nmos("MBN", "bias_n", "ibn", "ibn", "VSS", "VSS", "ibn diode, long for matching")
-    sheet.pmos("MFEED", "bias_p", "ngate", "ibp", "VDD", "VDD", "feeds M2 with 10 uA, one ibp unit")
-    sheet.nmos("MPFS", "bias_n", "pfollow", "ibn", "VSS", "VSS", "10 uA for the P follower, one ibn unit")
-    sheet.pmos("MNFS", "bias_p", "nfollow", "ibp", "VDD", "VDD", "10 uA for the N follower, one ibp unit")
+    sheet.pmos("MBP", "bias_p", "ibp", "ibp", "VDD", "VDD", "ibp diode, 10 uA")
+    sheet.nmos("MBN", "bias_n", "ibn", "ibn", "VSS", "VSS", "ibn diode, 10 uA, long for matching")
+    sheet.pmos("MFEED", "feed", "ngate", "ibp", "VDD", "VDD", "feeds M2 with half an ibp unit, 5 uA")
+    sheet.nmos("MPLS", "level_sink", "plevel", "ibn", "VSS", "VSS", "1 uA for the P cascode level")
+    sheet.pmos("MNLS", "level_source", "nlevel", "ibp", "VDD", "VDD", "1 uA for the N cascode level")
     sheet.pmos("MPDIBP", "pull_p", "ibp", "pdb", "VDD", "VDD", "minimum size, holds ibp at VDD in power down")
     sheet.nmos("MPDIBN", "pull_n", "ibn", "pd", "VSS", "VSS", "minimum size, holds ibn at VSS in power down",
                model=NMOS_STANDARD)
@@ -122,34 +126,41 @@ def draw():
     sheet.pmos("MPDGP", "pull_p", "gp", "pdb", "VDD", "VDD", "minimum size, P mirror off in power down")
     sheet.nmos("MPDGN", "pull_n", "gn", "pd", "VSS", "VSS", "minimum size, N mirror off in power down",
                model=NMOS_STANDARD)
-    sheet.nmos("MPDLN", "pull_n", "legn", "pd", "VSS", "VSS", "minimum size, no floating logic input in power down",
-               model=NMOS_STANDARD)
-    sheet.pmos("MPDLP", "pull_p", "legp", "pdb", "VDD", "VDD", "minimum size, no floating logic input in power down")
 
     sheet.group("charge amplifier",
-                "M1 and M2 sit in deep-n-well p-wells and M3 and M4 in n-wells, each body on its own source")
+                "M1 and M2 sit in deep-n-well p-wells and M3, M4 and MVP in n-wells, each body on its own source")
     for index in range(COUNTS["M2"]):
         sheet.nmos(f"M2_{index}", "amplifier_n", "ngate", "ngate", "vb", "vb",
-                   f"M2, unit {index + 1} of {COUNTS['M2']}, wide for a vdsat near 80 mV")
+                   f"M2, unit {index + 1} of {COUNTS['M2']}")
     for index in range(COUNTS["M4"]):
-        sheet.pmos(f"M4_{index}", "amplifier_p", "VSS", "VSS", "vb", "vb",
-                   f"M4, unit {index + 1} of {COUNTS['M4']}, long so vb clears the N mirror at ss_cold")
+        sheet.pmos(f"M4_{index}", "amplifier_p", "nreplica", "vp", "vb", "vb",
+                   f"M4, unit {index + 1} of {COUNTS['M4']}")
     for index in range(COUNTS["M1"]):
         sheet.nmos(f"M1_{index}", "amplifier_n", "gp", "ngate", "a", "a",
-                   f"M1, unit {index + 1} of {COUNTS['M1']}, 3:2 with M2")
+                   f"M1, unit {index + 1} of {COUNTS['M1']}, 1:1 with M2 for 5 uA")
     for index in range(COUNTS["M3"]):
-        sheet.pmos(f"M3_{index}", "amplifier_p", "gn", "VSS", "a", "a",
-                   f"M3, unit {index + 1} of {COUNTS['M3']}, 4:2 with M4, one unit more than M1 because M3 is near "
-                   "triode at tt")
+        sheet.pmos(f"M3_{index}", "amplifier_p", "gn", "vp", "a", "a",
+                   f"M3, unit {index + 1} of {COUNTS['M3']}, 1:1 with M4 for 5 uA")
+    sheet.nmos("MNREP", "mirror_n", "nreplica", "nreplica", "VSS", "VSS",
+               "an N mirror input unit, so M4's drain sits where M3's does")
+    for index in range(COUNTS["gate_level"]):
+        sheet.pmos(f"MVP{index}", "amplifier_p", "vp", "vp", "ibn", "ibn",
+                   f"unit {index + 1} of {COUNTS['gate_level']}, at a seventh of M4's density so vb sits "
+                   "about 0.15 V above ibn")
+    sheet.nmos("MVPS", "gate_sink", "vp", "ibn", "VSS", "VSS", "takes 1 uA of ibn through MVP")
+    sheet.nmos("MCNG", "decoupling", "VSS", "ngate", "VSS", "VSS",
+               "about 0.15 pF, holds ngate while a moves through M1's gate-source capacitance")
+    sheet.nmos("MCVB", "decoupling", "VSS", "vb", "VSS", "VSS", "about 0.15 pF, holds vb")
+    sheet.pmos("MCVP", "decoupling", "VDD", "vp", "VDD", "VDD", "about 0.15 pF, holds vp, a soft node at 1 uA")
 
     sheet.group("C2 and its switches", "S3 closes about 1.5 ns after p2d so that the outputs are on before C2 moves a")
     sheet.capacitor("C2", C2_SIDE, "ctop", "cbottom", "C1/8, the unit of C1")
     for name, plate, far, gate, gate_bar, size, note in (
             ("S1", "ctop", "vb", "p1", "p1b", "switch1", "small, little charge injection onto ctop"),
             ("S2", "ctop", "a", "p2", "p2b", "switch2",
-             "PMOS twice the NMOS so their channel charges cancel at 0.64 V"),
+             "PMOS twice the NMOS so their channel charges cancel near vb"),
             ("S4", "cbottom", "VIN", "p1d", "p1db", "switch1", "phi1 sampling has 95 ns"),
-            ("S3", "cbottom", "VCM", "close3", "close3b", "switch3", "under 1 kohm at ss_hot, small against 1/gm")):
+            ("S3", "cbottom", "VCM", "close3", "close3b", "switch3", "under 1 kohm at ss_hot")):
         sheet.nmos(name + "N", size + "_n", plate, gate, far, "VSS", note)
         sheet.pmos(name + "P", size + "_p", plate, gate_bar, far, "VDD", note)
     sheet.inverter("MDL1", "p2d", "delay1", size="slow", note="long for about 1 ns")
@@ -157,72 +168,93 @@ def draw():
     sheet.nand("MCL", ["p2d", "delay2"], "close3b", size="driver")
     sheet.inverter("MCLN", "close3b", "close3", size="driver", note="drives the S3 gates")
 
-    sheet.group("P mirror", "MPX is switched against the kick that the output drains give gp at enable")
-    sheet.pmos("MPD", "mirror_p", "gp", "gp", "VDD", "VDD", "input diode, wide for headroom at ss_cold")
+    sheet.group("P mirror",
+                "plevel is a replica of an input unit and a cascode at their idle density, so pmid sits at gp")
+    sheet.pmos("MPD", "mirror_p", "gp", "gp", "VDD", "VDD", "input diode")
     for index in range(8):
         sheet.pmos(f"MPO{index}", "mirror_p", "pmid", "gp", "VDD", "VDD", f"output unit {index + 1} of 8")
     for index in range(8):
-        sheet.pmos(f"MPC{index}", "cascode_p", "VOUT", "pcas", "pmid", "VDD",
-                   "cascode unit, dense so pmid sits 0.4 V below VDD")
+        sheet.pmos(f"MPC{index}", "cascode_p", "VOUT", "pcas", "pmid", "VDD", f"output cascode {index + 1} of 8")
+    sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at 1 uA")
+    sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD", "half a cascode unit at 1 uA")
     sheet.pmos("MPX", "mirror_p", "en", "gp", "en", "VDD",
                "one unit: its overlap swings VDD, the outputs' about 8 x 0.4 V")
-    sheet.nmos("MPF", "follower_p", "VDD", "gp", "pfollow", "pfollow",
-               "follower in its own p-well, pcas sits about 0.5 V below gp")
-    sheet.pmos("MPR", "reservoir", "VDD", "pfollow", "VDD", "VDD", "reservoir, about 0.5 pF, inverted at every corner")
-    sheet.capacitor("CPK", KICK_SIDES["P"], "pfollow", "enb", "sized to take back the cascode gates' charge at enable")
-    sheet.nmos("MPEN", "pass_n", "pfollow", "en", "pcas", "VSS", "small, carries only gate charge")
-    sheet.pmos("MPEP", "pass_p", "pfollow", "enb", "pcas", "VDD", "small, carries only gate charge")
+    sheet.pmos("MPR", "reservoir", "VDD", "plevel", "VDD", "VDD", "reservoir, about 0.5 pF, inverted at every corner")
+    sheet.capacitor("CPK", KICK_SIDES["P"], "plevel", "enb", "sized to take back the cascode gates' charge at enable")
+    sheet.nmos("MPEN", "pass_n", "plevel", "en", "pcas", "VSS", "small, carries only gate charge")
+    sheet.pmos("MPEP", "pass_p", "plevel", "enb", "pcas", "VDD", "small, carries only gate charge")
     sheet.pmos("MPOFF", "off_p", "pcas", "en", "VDD", "VDD", "high Vt, leaks little into pcas while enabled",
                model=PMOS_HVT)
 
-    sheet.group("N mirror", "MNX is switched against the kick that the output drains give gn at enable")
-    sheet.nmos("MND", "mirror_n", "gn", "gn", "VSS", "VSS", "input diode, wide for headroom at ss_cold")
+    sheet.group("N mirror",
+                "nlevel is a replica of an input unit and a cascode at their idle density, so nmid sits at gn")
+    sheet.nmos("MND", "mirror_n", "gn", "gn", "VSS", "VSS", "input diode")
     for index in range(8):
         sheet.nmos(f"MNO{index}", "mirror_n", "nmid", "gn", "VSS", "VSS", f"output unit {index + 1} of 8")
     for index in range(8):
         sheet.nmos(f"MNC{index}", "cascode_n", "VOUT", "ncas", "nmid", "VSS",
-                   "standard-Vt cascode unit so nmid sits near 0.3 V", model=NMOS_STANDARD)
-    sheet.nmos("MNX", "mirror_n", "enb", "gn", "enb", "VSS",
-               "one unit: its overlap swings VDD, the outputs' about 8 x 0.3 V")
-    sheet.pmos("MNF", "follower_n", "VSS", "gn", "nfollow", "nfollow",
-               "follower in its own n-well, ncas sits about 0.5 V above gn")
-    sheet.nmos("MNR", "reservoir", "VSS", "nfollow", "VSS", "VSS", "reservoir, about 0.5 pF, inverted at every corner")
-    sheet.capacitor("CNK", KICK_SIDES["N"], "nfollow", "en", "sized to return the cascode gates' charge at enable")
-    sheet.nmos("MNEN", "pass_n", "nfollow", "en", "ncas", "VSS", "small, carries only gate charge")
-    sheet.pmos("MNEP", "pass_p", "nfollow", "enb", "ncas", "VDD", "small, carries only gate charge")
+                   f"standard-Vt output cascode {index + 1} of 8", model=NMOS_STANDARD)
+    sheet.nmos("MNLA", "level_n", "nstack", "nstack", "VSS", "VSS", "half an input unit at 1 uA")
+    sheet.nmos("MNLB", "level_cascode_n", "nlevel", "nlevel", "nstack", "VSS", "half a cascode unit at 1 uA",
+               model=NMOS_STANDARD)
+    sheet.nmos("MNX", "dummy_n", "enb", "gn", "enb", "VSS",
+               "two units: its overlap swings VDD, the twelve replica and output drains about 0.6 V")
+    sheet.nmos("MNR", "reservoir", "VSS", "nlevel", "VSS", "VSS", "reservoir, about 0.5 pF, inverted at every corner")
+    sheet.capacitor("CNK", KICK_SIDES["N"], "nlevel", "en", "sized to return the cascode gates' charge at enable")
+    sheet.nmos("MNEN", "pass_n", "nlevel", "en", "ncas", "VSS", "small, carries only gate charge")
+    sheet.pmos("MNEP", "pass_p", "nlevel", "enb", "ncas", "VDD", "small, carries only gate charge")
     sheet.nmos("MNOFF", "off_n", "ncas", "enb", "VSS", "VSS", "small, holds ncas at VSS while disabled",
                model=NMOS_STANDARD)
 
-    sheet.group("DONE detector legs", "legn rises when the N mirror starves, legp falls when the P mirror starves")
-    sheet.pmos("MDA", "replica_p", "repa", "gp", "VDD", "VDD", "half a P unit, about 7 uA a leg")
-    sheet.pmos("MDAC", "replica_cascode_p", "legn", "pfollow", "repa", "VDD",
-               "keeps the replica at the outputs' drain voltage")
-    for index in range(2):
-        sheet.nmos(f"MDB{index}", "replica_n", "repb", "gn", "VSS", "VSS",
-                   f"half an N unit, {index + 1} of 2 against MDA")
-        sheet.nmos(f"MDBC{index}", "replica_cascode_n", "legn", "nfollow", "repb", "VSS",
-                   "keeps the replica at the outputs' drain voltage", model=NMOS_STANDARD)
-    for index in range(2):
-        sheet.pmos(f"MDC{index}", "replica_p", "repc", "gp", "VDD", "VDD",
-                   f"half a P unit, {index + 1} of 2 against MDD")
-        sheet.pmos(f"MDCC{index}", "replica_cascode_p", "legp", "pfollow", "repc", "VDD",
-                   "keeps the replica at the outputs' drain voltage")
-    sheet.nmos("MDD", "replica_n", "repd", "gn", "VSS", "VSS", "half an N unit, about 7 uA a leg")
-    sheet.nmos("MDDC", "replica_cascode_n", "legp", "nfollow", "repd", "VSS",
-               "keeps the replica at the outputs' drain voltage", model=NMOS_STANDARD)
+    sheet.group("DONE detector legs",
+                "each leg sets two P replica units against two N replica units and 5 uA of its own, so it trips when "
+                "one mirror carries 2.5 uA more than the other; the replica cascodes share the output cascodes' gates")
+    for leg, gate, own in (("legp", "NOR", ("nmos", "MLEGP", "leg_sink", "ibn", "VSS", "5 uA from ibn, the trip offset")),
+                           ("legn", "NAND", ("pmos", "MLEGN", "leg_source", "ibp", "VDD", "5 uA from ibp, the trip offset"))):
+        for index in range(2):
+            sheet.pmos(f"MDP_{leg}{index}", "mirror_p", f"{leg}_pmid", "gp", "VDD", "VDD",
+                       f"P replica unit {index + 1} of 2")
+            sheet.pmos(f"MDPC_{leg}{index}", "cascode_p", leg, "pcas", f"{leg}_pmid", "VDD",
+                       "switched with the output cascodes")
+        for index in range(2):
+            sheet.nmos(f"MDN_{leg}{index}", "mirror_n", f"{leg}_nmid", "gn", "VSS", "VSS",
+                       f"N replica unit {index + 1} of 2")
+            sheet.nmos(f"MDNC_{leg}{index}", "cascode_n", leg, "ncas", f"{leg}_nmid", "VSS",
+                       "switched with the output cascodes", model=NMOS_STANDARD)
+        kind, name, size, bias, rail, note = own
+        getattr(sheet, kind)(name, size, leg, bias, rail, rail, note)
+
+        # The gate and the two followers hold the leg within about 0.1 V of the gate's threshold, so the replicas
+        # stay saturated and only the small swing of the gate's output has to be charged (Traff's comparator).
+        drive = f"{leg}_drive"
+        if gate == "NOR":
+            sheet.nor(f"MS_{leg}", [leg, "pd"], drive)
+        else:
+            sheet.nand(f"MS_{leg}", [leg, "pdb"], drive)
+        sheet.nmos(f"MFN_{leg}", "follower_n", "VDD", drive, leg, "VSS", "sources the leg current while quiet")
+        sheet.pmos(f"MFP_{leg}", "follower_p", "VSS", drive, leg, "VDD", "sinks the leg current while tripped")
+
+    sheet.group("no-starvation window", "a ramp from ibp that starts when S3 closes and is held empty otherwise")
+    sheet.pmos("MWS", "window_source", "window_feed", "ibp", "VDD", "VDD", "half an ibp unit, 5 uA")
+    sheet.pmos("MWP", "logic_p", "window", "close3b", "window_feed", "VDD", "passes the ramp current after S3 closes",
+               model=PMOS_HVT)
+    sheet.nmos("MWR", "logic_n", "window", "close3b", "VSS", "VSS", "empties the ramp until S3 closes",
+               model=NMOS_STANDARD)
+    sheet.capacitor("CW", WINDOW_SIDE, "window", "VSS", "sets the window with the 5 uA ramp current")
+    sheet.inverter("MWAIT", "window", "waiting")
 
     sheet.group("DONE logic", "en = arm and not tout and not done, latches cleared while arm is low")
     sheet.inverter("MARM", "arm", "armb")
     sheet.inverter("MTOUT", "tout", "toutb")
-    sheet.inverter("MNOK", "legn", "nok", size="low", note="threshold near VDD/3")
-    sheet.inverter("MPST", "legp", "pstarve", size="high", note="threshold near 2VDD/3")
-    sheet.inverter("MPOK", "pstarve", "pok")
-    sheet.nand("MSTV", ["nok", "pok"], "starved")
+    sheet.inverter("MNQUIET", "legn_drive", "nquiet")
+    sheet.inverter("MNBOOST", "nquiet", "nboost")
+    sheet.inverter("MPBOOST", "legp_drive", "pboost")
     sheet.nor("MSEEN", ["armb", "seenb"], "seen")
-    sheet.nor("MSEENB", ["starved", "seen"], "seenb")
-    sheet.nor("MSETD", ["seenb", "starved"], "setdone")
+    sheet.nor("MSEENB", ["nboost", "pboost", "seen"], "seenb")
+    sheet.nor("MSETTLED", ["seenb", "nboost", "pboost"], "settled")
+    sheet.nor("MQUIET", ["seen", "waiting"], "quiet")
+    sheet.nor("MDONEB", ["settled", "quiet", "done"], "doneb")
     sheet.nor("MDONE", ["armb", "doneb"], "done")
-    sheet.nor("MDONEB", ["setdone", "done"], "doneb")
     sheet.nand("MGATE", ["arm", "toutb", "doneb"], "enable")
     sheet.inverter("MEN", "enable", "en", size="driver", note="drives the gates of both mirrors' switches")
     sheet.inverter("MENB", "en", "enb", size="driver", note="drives the gates of both mirrors' switches")
