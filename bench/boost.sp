@@ -45,7 +45,7 @@ xdut VDDB 0 VIN VCM VOUT ibp ibn sleep sleepb p1 p1b p1d p1db p2 p2b p2d p2db ar
 .options reltol=1e-4
 .save v(xdut.ngate) v(xdut.vp) i(vhold) i(vddb) v(PHI2) v(arm) v(tout) v(xdut.en) v(xdut.done) v(xdut.seen) v(xdut.a) v(xdut.vb)
 + v(xdut.cbottom) v(xdut.close3) v(xdut.gp) v(xdut.gn) v(xdut.legn) v(xdut.legp) v(xdut.window) v(xdut.plevel) v(xdut.nlevel)
-+ v(xdut.pcas) v(xdut.ncas) v(xdut.pmid) v(xdut.nmid)
++ v(xdut.psource) v(xdut.nsource) v(xdut.pmid) v(xdut.nmid)
 + @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[gm]
 + @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -60,7 +60,7 @@ set wr_vecnames
 tran 0.05n 1615n
 let i1 = @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id]
 let i3 = @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata boost.dat v(xdut.ngate) v(xdut.vp) v(phi2) v(arm) v(tout) v(xdut.en) v(xdut.done) v(xdut.seen) v(xdut.a) v(xdut.vb) v(xdut.cbottom) v(xdut.close3) i(vhold) i1 i3 v(xdut.gp) v(xdut.gn) v(xdut.legn) v(xdut.legp) v(xdut.window) v(xdut.plevel) v(xdut.nlevel) v(xdut.pcas) v(xdut.ncas) v(xdut.pmid) v(xdut.nmid) i(vddb)
+wrdata boost.dat v(xdut.ngate) v(xdut.vp) v(phi2) v(arm) v(tout) v(xdut.en) v(xdut.done) v(xdut.seen) v(xdut.a) v(xdut.vb) v(xdut.cbottom) v(xdut.close3) i(vhold) i1 i3 v(xdut.gp) v(xdut.gn) v(xdut.legn) v(xdut.legp) v(xdut.window) v(xdut.plevel) v(xdut.nlevel) v(xdut.psource) v(xdut.nsource) v(xdut.pmid) v(xdut.nmid) i(vddb)
 
 meas tran q_idle integ i(vhold) from=510.5n to=610.5n
 meas tran q_idle2 integ i(vhold) from=910.5n to=1010.5n

@@ -19,15 +19,16 @@ SIZES = {
     "bias_p": (16, 1), "bias_n": (4, 1), "feed": (8, 1), "window_source": (8, 1),
     "amplifier_n": (4, 0.5), "amplifier_p": (8, 0.35),
     "mirror_p": (4, 0.35), "mirror_n": (5, 0.25), "dummy_n": (10, 0.25),
-    "cascode_p": (8, 0.35), "cascode_n": (4, 0.35),
-    "level_p": (0.75, 0.35), "level_n": (1, 0.25), "level_cascode_p": (1.6, 0.35), "level_cascode_n": (0.8, 0.35),
-    "level_source": (1, 1), "level_sink": (0.42, 1.68), "gate_sink": (0.42, 1.05),
-    "leg_source": (8, 1), "leg_sink": (2, 1), "follower_n": (1, 0.15), "follower_p": (1, 0.35),
+    "cascode_p": (12, 1), "cascode_n": (4, 0.35), "input_cascode_p": (14, 1),
+    "level_p": (2, 0.35), "level_n": (2.5, 0.25), "level_cascode_p": (12, 1), "level_cascode_n": (16, 0.35),
+    "input_switch_p": (2, 0.15), "input_switch_n": (1, 0.15),
+    "level_source": (4.4, 1), "level_sink": (1.1, 1), "gate_sink": (0.42, 1.05),
+    "leg_source": (6.4, 1), "leg_sink": (1.6, 1), "follower_n": (1, 0.15), "follower_p": (1, 0.35),
     "sense_low_n": (1, 0.15), "sense_low_p": (0.42, 0.35), "sense_high_n": (0.42, 0.35), "sense_high_p": (1.68, 0.15),
     "reservoir": (10, 6), "decoupling": (5, 4),
     "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (8, 0.35),
     "switch3_n": (8, 0.15), "switch3_p": (16, 0.35),
-    "pass_n": (1, 0.15), "pass_p": (1, 0.35), "off_p": (1, 0.15), "off_n": (1, 0.15),
+    "output_switch_p": (16, 0.15), "output_switch_n": (8, 0.15), "leg_switch_p": (4, 0.15), "leg_switch_n": (2, 0.15),
     "logic_n": (0.42, 0.15), "logic_p": (1, 0.15),
     "slow_n": (0.42, 1), "slow_p": (0.84, 1),
     "low_n": (1.68, 0.15), "low_p": (0.42, 1),
@@ -39,14 +40,15 @@ COUNTS = {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "gate_level": 3}
 
 # cap_mim_m3_1 sides in um
 C2_SIDE = 11
-KICK_SIDES = {"P": 5.5, "N": 4}
 WINDOW_SIDE = 3
+KICK_SIDE = 3.6
 
-NMOS_LVT, PMOS_LVT, NMOS_STANDARD, PMOS_HVT = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8_hvt"
+NMOS_LVT, PMOS_LVT, NMOS_STANDARD, PMOS_STANDARD, PMOS_HVT = (
+    "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 COLUMNS, COLUMN_WIDTH, ROW_HEIGHT, TOP = 6, 480, 200, -700
 
 WIRE_LOADS = {"a": "70f", "vb": "60f", "vp": "10f", "plevel": "10f", "nlevel": "10f", "pstack": "3f", "nstack": "3f", "gp": "15f", "gn": "15f",
-              "pmid": "15f", "nmid": "15f", "pcas": "10f", "ncas": "10f", "en": "10f", "enb": "10f",
+              "pmid": "15f", "nmid": "15f", "psource": "10f", "nsource": "10f", "pdiode": "3f", "ndiode": "3f", "ncas": "10f", "en": "10f", "enb": "10f",
               "ctop": "5f", "cbottom": "5f", "ngate": "5f", "close3": "5f", "close3b": "5f"}
 
 
@@ -116,8 +118,8 @@ def draw():
     sheet.pmos("MBP", "bias_p", "ibp", "ibp", "VDD", "VDD", "ibp diode, 10 uA")
     sheet.nmos("MBN", "bias_n", "ibn", "ibn", "VSS", "VSS", "ibn diode, 10 uA, long for matching")
     sheet.pmos("MFEED", "feed", "ngate", "ibp", "VDD", "VDD", "feeds M2 with half an ibp unit, 5 uA")
-    sheet.nmos("MPLS", "level_sink", "plevel", "ibn", "VSS", "VSS", "1 uA for the P cascode level")
-    sheet.pmos("MNLS", "level_source", "nlevel", "ibp", "VDD", "VDD", "1 uA for the N cascode level")
+    sheet.nmos("MPLS", "level_sink", "plevel", "ibn", "VSS", "VSS", "2.75 uA for the P cascode level, half an input unit's idle current")
+    sheet.pmos("MNLS", "level_source", "nlevel", "ibp", "VDD", "VDD", "2.75 uA for the N cascode level, half an input unit's idle current")
     sheet.pmos("MPDIBP", "pull_p", "ibp", "pdb", "VDD", "VDD", "minimum size, holds ibp at VDD in power down")
     sheet.nmos("MPDIBN", "pull_n", "ibn", "pd", "VSS", "VSS", "minimum size, holds ibn at VSS in power down",
                model=NMOS_STANDARD)
@@ -153,7 +155,7 @@ def draw():
     sheet.nmos("MCVB", "decoupling", "VSS", "vb", "VSS", "VSS", "about 0.15 pF, holds vb")
     sheet.pmos("MCVP", "decoupling", "VDD", "vp", "VDD", "VDD", "about 0.15 pF, holds vp, a soft node at 1 uA")
 
-    sheet.group("C2 and its switches", "S3 closes about 1.5 ns after p2d so that the outputs are on before C2 moves a")
+    sheet.group("C2 and its switches", "S3 closes with p2d, about 1 ns after the outputs are enabled at arm")
     sheet.capacitor("C2", C2_SIDE, "ctop", "cbottom", "C1/8, the unit of C1")
     for name, plate, far, gate, gate_bar, size, note in (
             ("S1", "ctop", "vb", "p1", "p1b", "switch1", "small, little charge injection onto ctop"),
@@ -163,76 +165,101 @@ def draw():
             ("S3", "cbottom", "VCM", "close3", "close3b", "switch3", "under 1 kohm at ss_hot")):
         sheet.nmos(name + "N", size + "_n", plate, gate, far, "VSS", note)
         sheet.pmos(name + "P", size + "_p", plate, gate_bar, far, "VDD", note)
-    sheet.inverter("MDL1", "p2d", "delay1", size="slow", note="long for about 1 ns")
-    sheet.inverter("MDL2", "delay1", "delay2", size="slow", note="long for about 1 ns")
-    sheet.nand("MCL", ["p2d", "delay2"], "close3b", size="driver")
+    sheet.inverter("MCL", "p2d", "close3b", size="driver", note="drives the S3 gates")
+    sheet.inverter("MDL1", "p2d", "delay1", size="slow", note="long for about 0.7 ns")
+    sheet.inverter("MDL2", "delay1", "delay2", size="slow", note="long for about 0.7 ns")
+    sheet.nand("MHOLD", ["p2d", "delay2"], "hold")
     sheet.inverter("MCLN", "close3b", "close3", size="driver", note="drives the S3 gates")
 
     sheet.group("P mirror",
-                "plevel is a replica of an input unit and a cascode at their idle density, so pmid sits at gp")
-    sheet.pmos("MPD", "mirror_p", "gp", "gp", "VDD", "VDD", "input diode")
+                "input and outputs are cascoded from plevel, so their drains sit about 0.15 V above gp at every corner; "
+                "a standard-Vt switch between the output units and their cascodes turns the mirror on and off")
+    sheet.pmos("MPD", "mirror_p", "pdiode", "gp", "VDD", "VDD", "input unit")
+    sheet.pmos("MPSI", "input_switch_p", "pdiode_source", "VSS", "pdiode", "VDD",
+               "always on, an eighth of MPS so the input sees the outputs' switch drop", model=PMOS_STANDARD)
+    sheet.pmos("MPCI", "input_cascode_p", "gp", "plevel", "pdiode_source", "VDD",
+               "a sixth wider than an output cascode, whose lower drain lets it sit about 10 mV lower")
     for index in range(8):
         sheet.pmos(f"MPO{index}", "mirror_p", "pmid", "gp", "VDD", "VDD", f"output unit {index + 1} of 8")
+    sheet.pmos("MPS", "output_switch_p", "psource", "enb", "pmid", "VDD",
+               "standard Vt, so the stack leaks little at ff_hot; its drop sits inside the cascode", model=PMOS_STANDARD)
     for index in range(8):
-        sheet.pmos(f"MPC{index}", "cascode_p", "VOUT", "pcas", "pmid", "VDD", f"output cascode {index + 1} of 8")
-    sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at 1 uA")
-    sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD", "half a cascode unit at 1 uA")
+        sheet.pmos(f"MPC{index}", "cascode_p", "VOUT", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8")
+    sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at its idle density")
+    sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD",
+               "a cascode at half its idle density, so the input cascode keeps about 50 mV")
     sheet.pmos("MPX", "mirror_p", "en", "gp", "en", "VDD",
-               "one unit: its overlap swings VDD, the outputs' about 8 x 0.4 V")
-    sheet.pmos("MPR", "reservoir", "VDD", "plevel", "VDD", "VDD", "reservoir, about 0.5 pF, inverted at every corner")
-    sheet.capacitor("CPK", KICK_SIDES["P"], "plevel", "enb", "sized to take back the cascode gates' charge at enable")
-    sheet.nmos("MPEN", "pass_n", "plevel", "en", "pcas", "VSS", "small, carries only gate charge")
-    sheet.pmos("MPEP", "pass_p", "plevel", "enb", "pcas", "VDD", "small, carries only gate charge")
-    sheet.pmos("MPOFF", "off_p", "pcas", "en", "VDD", "VDD", "high Vt, leaks little into pcas while enabled",
-               model=PMOS_HVT)
+               "one unit: its overlap swings VDD, the output drains about 8 x 0.4 V")
+    sheet.pmos("MPR", "reservoir", "VDD", "plevel", "VDD", "VDD",
+               "about 0.5 pF, holds plevel while the cascode sources move at enable")
 
     sheet.group("N mirror",
-                "nlevel is a replica of an input unit and a cascode at their idle density, so nmid sits at gn")
-    sheet.nmos("MND", "mirror_n", "gn", "gn", "VSS", "VSS", "input diode")
+                "input and outputs are cascoded from nlevel, so their drains sit about 0.15 V below gn at every corner; "
+                "a standard-Vt switch between the output units and their cascodes turns the mirror on and off")
+    sheet.nmos("MND", "mirror_n", "ndiode", "gn", "VSS", "VSS", "input unit")
+    sheet.nmos("MNSI", "input_switch_n", "ndiode_source", "VDD", "ndiode", "VSS",
+               "always on, an eighth of MNS so the input sees the outputs' switch drop", model=NMOS_STANDARD)
+    sheet.nmos("MNCI", "cascode_n", "gn", "nlevel", "ndiode_source", "VSS", "input cascode, as an output cascode",
+               model=NMOS_STANDARD)
     for index in range(8):
         sheet.nmos(f"MNO{index}", "mirror_n", "nmid", "gn", "VSS", "VSS", f"output unit {index + 1} of 8")
+    sheet.nmos("MNS", "output_switch_n", "nsource", "en", "nmid", "VSS", "standard Vt, its drop sits inside the cascode",
+               model=NMOS_STANDARD)
     for index in range(8):
-        sheet.nmos(f"MNC{index}", "cascode_n", "VOUT", "ncas", "nmid", "VSS",
+        sheet.nmos(f"MNC{index}", "cascode_n", "VOUT", "nlevel", "nsource", "VSS",
                    f"standard-Vt output cascode {index + 1} of 8", model=NMOS_STANDARD)
-    sheet.nmos("MNLA", "level_n", "nstack", "nstack", "VSS", "VSS", "half an input unit at 1 uA")
-    sheet.nmos("MNLB", "level_cascode_n", "nlevel", "nlevel", "nstack", "VSS", "half a cascode unit at 1 uA",
+    sheet.nmos("MNLA", "level_n", "nstack", "nstack", "VSS", "VSS", "half an input unit at its idle density")
+    sheet.nmos("MNLB", "level_cascode_n", "nlevel", "nlevel", "nstack", "VSS",
+               "a cascode at an eighth of its idle density, so the input cascode keeps about 0.15 V",
                model=NMOS_STANDARD)
     sheet.nmos("MNX", "dummy_n", "enb", "gn", "enb", "VSS",
-               "two units: its overlap swings VDD, the twelve replica and output drains about 0.6 V")
-    sheet.nmos("MNR", "reservoir", "VSS", "nlevel", "VSS", "VSS", "reservoir, about 0.5 pF, inverted at every corner")
-    sheet.capacitor("CNK", KICK_SIDES["N"], "nlevel", "en", "sized to return the cascode gates' charge at enable")
-    sheet.nmos("MNEN", "pass_n", "nlevel", "en", "ncas", "VSS", "small, carries only gate charge")
-    sheet.pmos("MNEP", "pass_p", "nlevel", "enb", "ncas", "VDD", "small, carries only gate charge")
-    sheet.nmos("MNOFF", "off_n", "ncas", "enb", "VSS", "VSS", "small, holds ncas at VSS while disabled",
-               model=NMOS_STANDARD)
+               "two units: its overlap swings VDD, the output drains about 8 x 0.6 V")
+    sheet.capacitor("CNK", KICK_SIDE, "nmid", "en",
+                    "lifts nmid at enable, so the output nodes draw no charge from VOUT as they reach their levels")
+    sheet.nmos("MNR", "reservoir", "VSS", "nlevel", "VSS", "VSS",
+               "about 0.5 pF, holds nlevel while the cascode sources move at enable")
 
     sheet.group("DONE detector legs",
-                "each leg sets two P replica units against two N replica units and 5 uA of its own, so it trips when "
-                "one mirror carries 2.5 uA more than the other; the replica cascodes share the output cascodes' gates")
-    for leg, gate, own in (("legp", "NOR", ("nmos", "MLEGP", "leg_sink", "ibn", "VSS", "5 uA from ibn, the trip offset")),
-                           ("legn", "NAND", ("pmos", "MLEGN", "leg_source", "ibp", "VDD", "5 uA from ibp, the trip offset"))):
+                "each leg sets two P replica units against two N replica units and 4 uA of its own, so it trips when "
+                "one mirror carries 2 uA more than the other; the replica cascodes share the output cascodes' gates")
+    for leg, gate, own in (("legp", "NOR", ("nmos", "MLEGP", "leg_sink", "ibn", "VSS", "4 uA from ibn, the trip offset")),
+                           ("legn", "NAND", ("pmos", "MLEGN", "leg_source", "ibp", "VDD", "4 uA from ibp, the trip offset"))):
         for index in range(2):
             sheet.pmos(f"MDP_{leg}{index}", "mirror_p", f"{leg}_pmid", "gp", "VDD", "VDD",
                        f"P replica unit {index + 1} of 2")
-            sheet.pmos(f"MDPC_{leg}{index}", "cascode_p", leg, "pcas", f"{leg}_pmid", "VDD",
-                       "switched with the output cascodes")
+        sheet.pmos(f"MPS_{leg}", "leg_switch_p", f"{leg}_psource", "enb", f"{leg}_pmid", "VDD",
+                   "on with the outputs", model=PMOS_STANDARD)
+        for index in range(2):
+            sheet.pmos(f"MDPC_{leg}{index}", "cascode_p", leg, "plevel", f"{leg}_psource", "VDD", "as an output cascode")
         for index in range(2):
             sheet.nmos(f"MDN_{leg}{index}", "mirror_n", f"{leg}_nmid", "gn", "VSS", "VSS",
                        f"N replica unit {index + 1} of 2")
-            sheet.nmos(f"MDNC_{leg}{index}", "cascode_n", leg, "ncas", f"{leg}_nmid", "VSS",
-                       "switched with the output cascodes", model=NMOS_STANDARD)
+        sheet.nmos(f"MNS_{leg}", "leg_switch_n", f"{leg}_nsource", "en", f"{leg}_nmid", "VSS", "on with the outputs",
+                   model=NMOS_STANDARD)
+        for index in range(2):
+            sheet.nmos(f"MDNC_{leg}{index}", "cascode_n", leg, "nlevel", f"{leg}_nsource", "VSS", "as an output cascode",
+                       model=NMOS_STANDARD)
         kind, name, size, bias, rail, note = own
-        getattr(sheet, kind)(name, size, leg, bias, rail, rail, note)
-
-        # The gate and the two followers hold the leg within about 0.1 V of the gate's threshold, so the replicas
-        # stay saturated and only the small swing of the gate's output has to be charged (Traff's comparator).
-        drive = f"{leg}_drive"
-        if gate == "NOR":
-            sheet.nor(f"MS_{leg}", [leg, "pd"], drive)
+        if kind == "nmos":
+            sheet.nmos(f"MOS_{leg}", "leg_switch_n", leg, "en", f"{leg}_own", "VSS", "on with the outputs",
+                       model=NMOS_STANDARD)
+            sheet.nmos(name, size, f"{leg}_own", bias, rail, rail, note)
         else:
-            sheet.nand(f"MS_{leg}", [leg, "pdb"], drive)
-        sheet.nmos(f"MFN_{leg}", "follower_n", "VDD", drive, leg, "VSS", "sources the leg current while quiet")
-        sheet.pmos(f"MFP_{leg}", "follower_p", "VSS", drive, leg, "VDD", "sinks the leg current while tripped")
+            sheet.pmos(f"MOS_{leg}", "leg_switch_p", leg, "enb", f"{leg}_own", "VDD", "on with the outputs",
+                       model=PMOS_STANDARD)
+            sheet.pmos(name, size, f"{leg}_own", bias, rail, rail, note)
+
+        # The gate and the two followers hold the leg near the gate's threshold while the outputs are enabled, so
+        # the replicas stay saturated and only the gate's output swings (Traff's current comparator). While the
+        # outputs are off, the gate holds the leg near the rail on its quiet side, so nothing draws current and the
+        # leg starts quiet.
+        drive = f"{leg}_drive"
+        if gate == "NAND":
+            sheet.nand(f"MS_{leg}", [leg, "en"], drive)
+        else:
+            sheet.nor(f"MS_{leg}", [leg, "enb"], drive)
+        sheet.nmos(f"MFN_{leg}", "follower_n", "VDD", drive, leg, "VSS", "sources the leg current while it pulls down")
+        sheet.pmos(f"MFP_{leg}", "follower_p", "VSS", drive, leg, "VDD", "sinks the leg current while it pulls up")
 
     sheet.group("no-starvation window", "a ramp from ibp that starts when S3 closes and is held empty otherwise")
     sheet.pmos("MWS", "window_source", "window_feed", "ibp", "VDD", "VDD", "half an ibp unit, 5 uA")
@@ -243,13 +270,14 @@ def draw():
     sheet.capacitor("CW", WINDOW_SIDE, "window", "VSS", "sets the window with the 5 uA ramp current")
     sheet.inverter("MWAIT", "window", "waiting")
 
-    sheet.group("DONE logic", "en = arm and not tout and not done, latches cleared while arm is low")
+    sheet.group("DONE logic", "en = arm and not tout and not done; seen is held clear until the legs have settled after enable, "
+                "done while arm is low")
     sheet.inverter("MARM", "arm", "armb")
     sheet.inverter("MTOUT", "tout", "toutb")
     sheet.inverter("MNQUIET", "legn_drive", "nquiet")
     sheet.inverter("MNBOOST", "nquiet", "nboost")
     sheet.inverter("MPBOOST", "legp_drive", "pboost")
-    sheet.nor("MSEEN", ["armb", "seenb"], "seen")
+    sheet.nor("MSEEN", ["hold", "seenb"], "seen")
     sheet.nor("MSEENB", ["nboost", "pboost", "seen"], "seenb")
     sheet.nor("MSETTLED", ["seenb", "nboost", "pboost"], "settled")
     sheet.nor("MQUIET", ["seen", "waiting"], "quiet")
