@@ -18,17 +18,18 @@ PORTS = [
 SIZES = {
     "bias_p": (16, 1), "bias_n": (4, 1), "feed": (8, 1), "window_source": (8, 1),
     "amplifier_n": (4, 0.5), "amplifier_p": (8, 0.35),
-    "mirror_p": (4, 0.35), "mirror_n": (5, 0.25), "dummy_n": (10, 0.25),
-    "cascode_p": (12, 1), "cascode_n": (4, 0.35), "input_cascode_p": (14, 1),
-    "level_p": (2, 0.35), "level_n": (2.5, 0.25), "level_cascode_p": (12, 1), "level_cascode_n": (16, 0.35),
-    "input_switch_p": (2, 0.15), "input_switch_n": (1, 0.15),
+    "mirror_p": (4, 0.35), "mirror_n": (5, 0.25),
+    "cascode_p": (4, 1), "cascode_n": (4, 0.35), "input_cascode_p": (4.7, 1),
+    "level_p": (2, 0.35), "level_n": (2.5, 0.25), "level_cascode_p": (4, 1), "level_cascode_n": (16, 0.35),
+    "input_switch_p": (2, 0.15), "input_switch_n": (2, 0.15),
     "level_source": (4.4, 1), "level_sink": (1.1, 1), "gate_sink": (0.42, 1.05),
     "leg_source": (6.4, 1), "leg_sink": (1.6, 1), "follower_n": (1, 0.15), "follower_p": (1, 0.35),
     "sense_low_n": (1, 0.15), "sense_low_p": (0.42, 0.35), "sense_high_n": (0.42, 0.35), "sense_high_p": (1.68, 0.15),
     "reservoir": (10, 6), "decoupling": (5, 4),
-    "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (8, 0.35),
+    "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (14, 0.35),
     "switch3_n": (8, 0.15), "switch3_p": (16, 0.35),
-    "output_switch_p": (16, 0.15), "output_switch_n": (8, 0.15), "leg_switch_p": (4, 0.15), "leg_switch_n": (2, 0.15),
+    "output_switch_p": (16, 0.15), "output_switch_n": (16, 0.15), "leg_switch_p": (4, 0.15), "leg_switch_n": (2, 0.15),
+    "steer_out_p": (16, 0.15), "steer_dump_p": (8, 0.15), "steer_out_n": (8, 0.15), "steer_dump_n": (4, 0.15),
     "logic_n": (0.42, 0.15), "logic_p": (1, 0.15),
     "slow_n": (0.42, 1), "slow_p": (0.84, 1),
     "low_n": (1.68, 0.15), "low_p": (0.42, 1),
@@ -41,14 +42,13 @@ COUNTS = {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "gate_level": 3}
 # cap_mim_m3_1 sides in um
 C2_SIDE = 11
 WINDOW_SIDE = 3
-KICK_SIDE = 3.6
 
 NMOS_LVT, PMOS_LVT, NMOS_STANDARD, PMOS_STANDARD, PMOS_HVT = (
     "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 COLUMNS, COLUMN_WIDTH, ROW_HEIGHT, TOP = 6, 480, 200, -700
 
 WIRE_LOADS = {"a": "70f", "vb": "60f", "vp": "10f", "plevel": "10f", "nlevel": "10f", "pstack": "3f", "nstack": "3f", "gp": "15f", "gn": "15f",
-              "pmid": "15f", "nmid": "15f", "psource": "10f", "nsource": "10f", "pdiode": "3f", "ndiode": "3f", "ncas": "10f", "en": "10f", "enb": "10f",
+              "pmid": "15f", "nmid": "15f", "psource": "10f", "nsource": "10f", "pdrain": "10f", "ndrain": "10f", "pdiode": "3f", "ndiode": "3f", "ncas": "10f", "en": "10f", "enb": "10f",
               "ctop": "5f", "cbottom": "5f", "ngate": "5f", "close3": "5f", "close3b": "5f"}
 
 
@@ -160,7 +160,7 @@ def draw():
     for name, plate, far, gate, gate_bar, size, note in (
             ("S1", "ctop", "vb", "p1", "p1b", "switch1", "small, little charge injection onto ctop"),
             ("S2", "ctop", "a", "p2", "p2b", "switch2",
-             "PMOS twice the NMOS so their channel charges cancel near vb"),
+             "PMOS 3.5 times the NMOS width, so their kicks on a cancel at tt; the outputs multiply it by 8"),
             ("S4", "cbottom", "VIN", "p1d", "p1db", "switch1", "phi1 sampling has 95 ns"),
             ("S3", "cbottom", "VCM", "close3", "close3b", "switch3", "under 1 kohm at ss_hot")):
         sheet.nmos(name + "N", size + "_n", plate, gate, far, "VSS", note)
@@ -173,7 +173,7 @@ def draw():
 
     sheet.group("P mirror",
                 "input and outputs are cascoded from plevel, so their drains sit about 0.15 V above gp at every corner; "
-                "a standard-Vt switch between the output units and their cascodes turns the mirror on and off")
+                "the mirror conducts while the macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
     sheet.pmos("MPD", "mirror_p", "pdiode", "gp", "VDD", "VDD", "input unit")
     sheet.pmos("MPSI", "input_switch_p", "pdiode_source", "VSS", "pdiode", "VDD",
                "always on, an eighth of MPS so the input sees the outputs' switch drop", model=PMOS_STANDARD)
@@ -181,21 +181,23 @@ def draw():
                "a sixth wider than an output cascode, whose lower drain lets it sit about 10 mV lower")
     for index in range(8):
         sheet.pmos(f"MPO{index}", "mirror_p", "pmid", "gp", "VDD", "VDD", f"output unit {index + 1} of 8")
-    sheet.pmos("MPS", "output_switch_p", "psource", "enb", "pmid", "VDD",
-               "standard Vt, so the stack leaks little at ff_hot; its drop sits inside the cascode", model=PMOS_STANDARD)
+    sheet.pmos("MPS", "output_switch_p", "psource", "pd", "pmid", "VDD",
+               "standard Vt, off in power down, so the stack leaks little at ff_hot; its drop sits inside the cascode",
+               model=PMOS_STANDARD)
     for index in range(8):
-        sheet.pmos(f"MPC{index}", "cascode_p", "VOUT", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8")
+        sheet.pmos(f"MPC{index}", "cascode_p", "pdrain", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8")
+    sheet.pmos("MPOUT", "steer_out_p", "VOUT", "enb", "pdrain", "VDD", "steers the outputs to VOUT", model=PMOS_STANDARD)
+    sheet.pmos("MPDUMP", "steer_dump_p", "VCM", "en", "pdrain", "VDD",
+               "steers the outputs to VCM, so their drains stay near VOUT", model=PMOS_STANDARD)
     sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at its idle density")
     sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD",
                "a cascode at half its idle density, so the input cascode keeps about 50 mV")
-    sheet.pmos("MPX", "mirror_p", "en", "gp", "en", "VDD",
-               "one unit: its overlap swings VDD, the output drains about 8 x 0.4 V")
     sheet.pmos("MPR", "reservoir", "VDD", "plevel", "VDD", "VDD",
                "about 0.5 pF, holds plevel while the cascode sources move at enable")
 
     sheet.group("N mirror",
                 "input and outputs are cascoded from nlevel, so their drains sit about 0.15 V below gn at every corner; "
-                "a standard-Vt switch between the output units and their cascodes turns the mirror on and off")
+                "the mirror conducts while the macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
     sheet.nmos("MND", "mirror_n", "ndiode", "gn", "VSS", "VSS", "input unit")
     sheet.nmos("MNSI", "input_switch_n", "ndiode_source", "VDD", "ndiode", "VSS",
                "always on, an eighth of MNS so the input sees the outputs' switch drop", model=NMOS_STANDARD)
@@ -203,19 +205,18 @@ def draw():
                model=NMOS_STANDARD)
     for index in range(8):
         sheet.nmos(f"MNO{index}", "mirror_n", "nmid", "gn", "VSS", "VSS", f"output unit {index + 1} of 8")
-    sheet.nmos("MNS", "output_switch_n", "nsource", "en", "nmid", "VSS", "standard Vt, its drop sits inside the cascode",
-               model=NMOS_STANDARD)
+    sheet.nmos("MNS", "output_switch_n", "nsource", "pdb", "nmid", "VSS",
+               "standard Vt, off in power down, its drop sits inside the cascode", model=NMOS_STANDARD)
     for index in range(8):
-        sheet.nmos(f"MNC{index}", "cascode_n", "VOUT", "nlevel", "nsource", "VSS",
+        sheet.nmos(f"MNC{index}", "cascode_n", "ndrain", "nlevel", "nsource", "VSS",
                    f"standard-Vt output cascode {index + 1} of 8", model=NMOS_STANDARD)
+    sheet.nmos("MNOUT", "steer_out_n", "VOUT", "en", "ndrain", "VSS", "steers the outputs to VOUT", model=NMOS_STANDARD)
+    sheet.nmos("MNDUMP", "steer_dump_n", "VCM", "enb", "ndrain", "VSS",
+               "steers the outputs to VCM, so their drains stay near VOUT", model=NMOS_STANDARD)
     sheet.nmos("MNLA", "level_n", "nstack", "nstack", "VSS", "VSS", "half an input unit at its idle density")
     sheet.nmos("MNLB", "level_cascode_n", "nlevel", "nlevel", "nstack", "VSS",
                "a cascode at an eighth of its idle density, so the input cascode keeps about 0.15 V",
                model=NMOS_STANDARD)
-    sheet.nmos("MNX", "dummy_n", "enb", "gn", "enb", "VSS",
-               "two units: its overlap swings VDD, the output drains about 8 x 0.6 V")
-    sheet.capacitor("CNK", KICK_SIDE, "nmid", "en",
-                    "lifts nmid at enable, so the output nodes draw no charge from VOUT as they reach their levels")
     sheet.nmos("MNR", "reservoir", "VSS", "nlevel", "VSS", "VSS",
                "about 0.5 pF, holds nlevel while the cascode sources move at enable")
 
@@ -271,7 +272,7 @@ def draw():
     sheet.inverter("MWAIT", "window", "waiting")
 
     sheet.group("DONE logic", "en = arm and not tout and not done; seen is held clear until the legs have settled after enable, "
-                "done while arm is low")
+                "done while arm is low; settled must hold for about 1.4 ns before it counts")
     sheet.inverter("MARM", "arm", "armb")
     sheet.inverter("MTOUT", "tout", "toutb")
     sheet.inverter("MNQUIET", "legn_drive", "nquiet")
@@ -281,7 +282,12 @@ def draw():
     sheet.nor("MSEENB", ["nboost", "pboost", "seen"], "seenb")
     sheet.nor("MSETTLED", ["seenb", "nboost", "pboost"], "settled")
     sheet.nor("MQUIET", ["seen", "waiting"], "quiet")
-    sheet.nor("MDONEB", ["settled", "quiet", "done"], "doneb")
+    sheet.inverter("MUNSETTLED", "settled", "unsettled")
+    sheet.inverter("MSTEADY1", "settled", "steady1", size="slow", note="long for about 0.7 ns")
+    sheet.inverter("MSTEADY2", "steady1", "steady2", size="slow", note="long for about 0.7 ns")
+    sheet.inverter("MSTEADY3", "steady2", "steady3")
+    sheet.nor("MSTEADY", ["steady3", "unsettled"], "steady")
+    sheet.nor("MDONEB", ["steady", "quiet", "done"], "doneb")
     sheet.nor("MDONE", ["armb", "doneb"], "done")
     sheet.nand("MGATE", ["arm", "toutb", "doneb"], "enable")
     sheet.inverter("MEN", "enable", "en", size="driver", note="drives the gates of both mirrors' switches")

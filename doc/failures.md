@@ -63,3 +63,13 @@ Each failure met while building the first cut, with its cause and its fix. Every
 **Zero-input charge at the corners (open).** q_idle is -430 fC at ss_cold and +343 fC at ff_hot, against -28 fC at tt. The P output's drain sits near 0.4 V while the plain diode's VSG spans 0.30 V to 0.71 V across corners, so the P mirror's gain drifts by -14% to +4%, and that acts on about 110 uA of idle output current for the whole timeout. A cascoded input diode cut ss_cold to -117 fC in a scratch run.
 
 **M3 below saturation at tt, ss_hot and ff_hot (open).** vb tracks the PMOS threshold and the N mirror's gate tracks the NMOS threshold, so M3's margin is -70 mV to -186 mV except at ss_cold.
+
+**Enable kick and disable tail of the switched outputs.** With a switch between the output units and their cascodes, the output units' drains moved by 0.3 V to 0.4 V at every enable, and after each disable the cascode sources relaxed into VOUT through the cascodes. The zero-input charge was these two transients (-25 fC and +20 fC to +33 fC at tt and ff_hot), not the mirrors' steady mismatch, and they did not track over corners. Smaller P cascodes (4/1) cut the tail but not its spread. Fix: the mirrors conduct while the macro is powered, and two switches at the cascode drains steer the output current to VOUT or away from it. The disable tail fell to 3 fC to 5 fC.
+
+**A local dump node wandered.** Two diodes from the supplies took the steered-off current and let the node fall to 0.61 V at ss_cold, where the short N cascode's current then stepped at enable (-61 fC). Fix: the outputs are steered to VCM, which sits at VOUT's level. Note that VCM then carries the difference of the idle output currents, a few uA, while the outputs are off.
+
+**S2's kick multiplied by 8 at the outputs.** The charge amplifier's currents parted by about 1.5 uA for 2 ns after S2 closed, which the mirrors turned into -25 fC at tt. Fix: S2's PMOS widened from 8 um to 14 um. The kick tracks the NMOS and PMOS thresholds, so it is cancelled at tt only.
+
+**DONE tripped on a gap between the leg flags.** The legs respond in about 1 ns, and during a 0.125 V step there was a moment in which neither flagged while the P mirror still boosted, so done fell after 3 ns with 5% of the charge at tt and ff_hot. Fix: settled must hold for about 1.4 ns before it counts. This moves the trip later, and at ss_cold, ss_hot and ff_hot the timeout now ends the boost first (open).
+
+**Mirror gain mismatch at ss_cold (open).** With the transients gone, the N mirror outruns the P mirror by about 8% at ss_cold, so the zero-input charge is about -40 fC and the falling step's charge about 130%. Keeping the detector legs on at all times moved every corner's idle charge by about +25 fC and tripled the idle supply, so it was dropped.
