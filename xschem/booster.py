@@ -186,9 +186,12 @@ def draw():
                model=PMOS_STANDARD)
     for index in range(8):
         sheet.pmos(f"MPC{index}", "cascode_p", "pdrain", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8")
-    sheet.pmos("MPOUT", "steer_out_p", "VOUT", "enb", "pdrain", "VDD", "steers the outputs to VOUT", model=PMOS_STANDARD)
+    sheet.pmos("MPOUT", "steer_out_p", "VOUT", "enb", "pdrain", "VDD",
+               "steers the outputs to VOUT; as wide as MPS for the peak current, standard Vt for the power-down stack",
+               model=PMOS_STANDARD)
     sheet.pmos("MPDUMP", "steer_dump_p", "VCM", "en", "pdrain", "VDD",
-               "steers the outputs to VCM, so their drains stay near VOUT", model=PMOS_STANDARD)
+               "steers the outputs to VCM, so their drains stay near VOUT; half of MPOUT, it carries the idle current and the tail",
+               model=PMOS_STANDARD)
     sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at its idle density")
     sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD",
                "a cascode at half its idle density, so the input cascode keeps about 50 mV")
@@ -210,9 +213,12 @@ def draw():
     for index in range(8):
         sheet.nmos(f"MNC{index}", "cascode_n", "ndrain", "nlevel", "nsource", "VSS",
                    f"standard-Vt output cascode {index + 1} of 8", model=NMOS_STANDARD)
-    sheet.nmos("MNOUT", "steer_out_n", "VOUT", "en", "ndrain", "VSS", "steers the outputs to VOUT", model=NMOS_STANDARD)
+    sheet.nmos("MNOUT", "steer_out_n", "VOUT", "en", "ndrain", "VSS",
+               "steers the outputs to VOUT; half of MPOUT for the NMOS mobility, standard Vt for the power-down stack",
+               model=NMOS_STANDARD)
     sheet.nmos("MNDUMP", "steer_dump_n", "VCM", "enb", "ndrain", "VSS",
-               "steers the outputs to VCM, so their drains stay near VOUT", model=NMOS_STANDARD)
+               "steers the outputs to VCM, so their drains stay near VOUT; half of MNOUT, it carries the idle current and the tail",
+               model=NMOS_STANDARD)
     sheet.nmos("MNLA", "level_n", "nstack", "nstack", "VSS", "VSS", "half an input unit at its idle density")
     sheet.nmos("MNLB", "level_cascode_n", "nlevel", "nlevel", "nstack", "VSS",
                "a cascode at an eighth of its idle density, so the input cascode keeps about 0.15 V",
