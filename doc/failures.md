@@ -72,4 +72,12 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **DONE tripped on a gap between the leg flags.** The legs respond in about 1 ns, and during a 0.125 V step there was a moment in which neither flagged while the P mirror still boosted, so done fell after 3 ns with 5% of the charge at tt and ff_hot. Fix: settled must hold for about 1.4 ns before it counts. This moves the trip later, and at ss_cold, ss_hot and ff_hot the timeout now ends the boost first (open).
 
-**Mirror gain mismatch at ss_cold (open).** With the transients gone, the N mirror outruns the P mirror by about 8% at ss_cold, so the zero-input charge is about -40 fC and the falling step's charge about 130%. Keeping the detector legs on at all times moved every corner's idle charge by about +25 fC and tripled the idle supply, so it was dropped.
+**P mirror gain low at ss_cold (open).** The zero-input charge at ss_cold (-40.8 fC in `signoff sim` of `boost`) comes from the P mirror, not the N. In a scratch run of `boost` the P output carried 0.924 of eight input units at ss_cold and 1.028 at tt, while the N output carried 1.003 and 1.005. At ss_cold gp sits at 1.0 V and plevel at 0.16 V, so the P input cascode is close to triode and the input unit sees about 67 mV more drain voltage than the output units. Raising plevel with wider level devices brought ss_cold to 0.946 and tt to 1.000, but at ff_hot it left the P input unit too little drain voltage to follow a step (the rising step delivered 12% to 25% of its charge), so it was dropped. Widening both P switches (MPS and MPSI) changed nothing, and an input cascode as narrow as an output cascode moved ss_cold to 0.955 and tt to 1.025.
+
+**Detector legs stalled below the replicas' range (open).** At ss_cold the leg gates (standard NMOS, high-Vt PMOS) switch near 0.45 V, below the replica cascodes' range of about 0.57 V to 1.05 V. A leg falling towards the gate's threshold therefore took its N replicas out of saturation, the net leg current collapsed and the leg stalled between the followers, so pboost never cleared and the timeout ended the boost. Low-Vt gates (PMOS 1.5/0.35 um) hold the legs near 0.8 V at ss_cold in a scratch run. Note that the gates must stay small, because a 4/0.35 um PMOS gate and a 4/0.35 um follower made the leg slow to resolve 1.4 uA at ff_hot.
+
+**Enable kick through the detector replicas (open).** While the outputs are off the replica drains collapse to the rails. At enable they rise by about 0.5 V and couple through their gate-drain capacitance into gn, which raised the N mirror's input from 5.4 uA to between 8 uA and 9.7 uA for about 1 ns at tt. This kick is negative and partly cancels the P mirror's excess at tt, ss_hot and ff_hot. One replica unit a side a leg halved it (ss_cold -40 fC to -28 fC in a scratch run), and replicas that conduct at all times removed it. Without it the idle charge in a scratch run was +16 fC at tt, -17 fC at ss_cold and about +30 fC at ss_hot and ff_hot, the last two from the S2 and S3 kick on node a (about +7 uA out for 3 ns at ff_hot). Note that replicas that conduct at all times keep the leg inverters at their threshold, which raised the idle supply to 153 uA at tt and 274 uA at ff_hot. Current-starved leg inverters (4 uA from ibp and ibn) brought tt back to 97 uA but then resolved too slowly to trip at all.
+
+**The detector's trip point against the boost's tail (open).** The mirrors' difference decays slowly after the peak (a time constant of about 3 ns at tt and 5 ns at ff_hot), so a trip at a fixed difference is either late or ends the boost early. With 2 uA a unit the flags clear at about 11 ns at tt against a 12.9 ns timeout. With 4 uA the falling step at ff_hot peaks barely above the trip, and the no-starvation window (2.6 ns after S3 at ff_hot) ended both steps' boosts at 4 ns with 26% and 21% of the charge. A longer window (C 4.25 um a side) let the flags set, but raised the idle charge to +31 fC at ff_hot and -37 fC at ss_cold and still delivered only 54% and 41%. Ratio legs (two units against three, no current of their own) tripped at 12.4 ns at tt and missed the rising step at ff_hot. A flag read at a threshold near the leg's quiet level set early, but cleared late and set falsely at idle at ff_hot. All of these were scratch runs of `boost`.
+
+**Idle supply and VCM (open).** The always-on mirrors carry eight idle units a side, 43 uA at tt, so the booster draws 72.8 uA at tt (`signoff sim` of `boost`). Reaching 40 uA needs either a lower idle current in M1 and M3, which lengthens the tail and slows the mirror's input pole, or switched mirrors whose enable and disable transients are solved another way. VCM carries the difference of the P and N idle output currents while the outputs are off, which is the P mirror's gain error times 43 uA (about 1 uA at tt and 3 uA at ss_cold). A node that the booster holds itself would need a buffer that sinks and sources that difference at VOUT's level, and a passive dump of two diodes fell to 0.61 V at ss_cold, so VCM was kept.
