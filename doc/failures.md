@@ -14,7 +14,7 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **The booster costs settling time at ss_cold and ff_hot (open).** `signoff sim` of `unboost` runs bhima beside a copy whose booster is never armed. The booster gains 2.83 ns at tt and 4.46 ns at ss_hot, but the unboosted copy settles 5.24 ns sooner at ss_cold and 0.16 ns sooner at ff_hot. At those corners the booster's idle charge is larger than a whole 0.5 V step's 250 fC, and the OTA must settle what it leaves on VOUT. The booster's lower idle current, tracking mirrors and a detector that trips must close it.
 
-**VOUT not held in power-down at the hot corners (open).** In `signoff sim` of `pd`, VOUT held from 1.15 V steps by 37 mV to 69 mV as PD rises in mid-phi2, then climbs by 12 mV over 2 us at tt, 23 mV at ss_hot and 675 mV at ff_hot, where it reaches 1.79 V. The low-Vt PMOS output devices of the OTA and the booster leak about 0.2 uA into VOUT. The devices left on VOUT in power-down need gates driven fully off and stacks of two off devices, with P and N leakage set against each other.
+**VOUT not held in power-down at the hot corners.** In `signoff sim` of `pd` on the first cut, VOUT held from 1.15 V stepped by 37 mV to 69 mV as PD rose in mid-phi2, then climbed by 12 mV over 2 us at tt, 23 mV at ss_hot and 675 mV at ff_hot, where it reached 1.79 V. The low-Vt PMOS output devices of the OTA and the booster leaked about 0.2 uA into VOUT. Fix: in power-down the OTA's PMOS cascode is driven fully off through its auxiliary output and its mirror is pulled down, and the booster's outputs reach VOUT only through standard-Vt steering switches in series with the off mirror switches. Scratch decks of each block with PD high give the OTA about 30 pA and the booster under 2 pA into VOUT at ff_hot. `signoff sim` of `pd` at ff_hot now gives a step of 11.7 mV and a change of -0.9 mV over the next 2 us, with VOUT between 0.647 V and 1.162 V.
 
 ## OTA and bias
 
