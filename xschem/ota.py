@@ -7,7 +7,7 @@ from sheet import Sheet
 
 STEP = 480
 TAIL_UNITS = 16
-SOURCE_UNITS = 40
+SOURCE_UNITS = 35
 
 
 def standard_source(sheet, name, x, y, drain, units, note):
