@@ -9,7 +9,7 @@ set TAIL_W 5
 set TAIL_L 1
 set SOURCE_FINGER_W 2
 set SOURCE_L 0.5
-set SOURCE_UNIT_NF 7
+set SOURCE_UNIT_NF 8
 set CASCODE_IN_W 20
 set CASCODE_IN_L 0.15
 set CASCODE_IN_NF 4
@@ -25,7 +25,7 @@ set MIRROR_UNIT_W 1
 set MIRROR_L 1
 set PULLDOWN_W 0.42
 set PULLDOWN_L 0.5
-set COUT_SIDE 13
+set COUT_SIDE 18
 set AUX_P_TAIL_W 5
 set AUX_P_TAIL_L 1
 set AUX_P_INPUT_W 3
@@ -41,7 +41,7 @@ set AUX_P_CLAMP_W 1
 set AUX_P_CLAMP_L 0.5
 set AUX_P_PULLUP_W 0.42
 set AUX_P_PULLUP_L 0.35
-set CAUX_P_SIDE 3
+set CAUX_P_SIDE 4
 set AUX_N_TAIL_W 4
 set AUX_N_TAIL_L 0.5
 set AUX_N_TAIL_NF 2
@@ -672,7 +672,7 @@ proc mim {name side x y} {
 }
 # The plates keep 1.4 um from unrelated metal3, and the bottom plates' risers land between the pins above
 set cout_x 31.5
-set cout_y 8.0
+set cout_y 1.4
 mim Cout $COUT_SIDE $cout_x $cout_y
 set caux_p_x 39.0
 set caux_p_y 23.0
@@ -682,7 +682,10 @@ set caux_n_y 23.0
 mim Caux_n $CAUX_N_SIDE $caux_n_x $caux_n_y
 
 set y [track_y c3_vss]
-foreach {side x y0} [list $COUT_SIDE $cout_x $cout_y $CAUX_P_SIDE $caux_p_x $caux_p_y $CAUX_N_SIDE $caux_n_x $caux_n_y] {
+# The output capacitor's strip reaches VSS below it, clear of the auxiliary capacitors' risers
+set strip [expr {$cout_x + $COUT_SIDE + 1.4}]
+riser $strip [drop bottom_vss $strip] [expr {$cout_y + 1.0}]
+foreach {side x y0} [list $CAUX_P_SIDE $caux_p_x $caux_p_y $CAUX_N_SIDE $caux_n_x $caux_n_y] {
     set strip [expr {$x + $side + 1.4}]
     drop c3_vss $strip
     riser $strip [expr {$y0 + 0.1}] $y

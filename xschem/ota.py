@@ -7,7 +7,7 @@ from sheet import Sheet
 
 STEP = 480
 TAIL_UNITS = 16
-SOURCE_UNITS = 35
+SOURCE_UNITS = 40
 
 
 def standard_source(sheet, name, x, y, drain, units, note):
@@ -41,9 +41,9 @@ def draw():
     # folding sources and their catches
     sheet.heading("folding sources", 0, -1150)
     standard_source(sheet, "Msource1", 0, -1000, "fold1", SOURCE_UNITS,
-                    "87.5 uA, 7.5 uA more than an input, off in power-down")
+                    "100 uA, 20 uA more than an input, off in power-down")
     standard_source(sheet, "Msource2", STEP, -1000, "fold2", SOURCE_UNITS,
-                    "87.5 uA, 7.5 uA more than an input, off in power-down")
+                    "100 uA, 20 uA more than an input, off in power-down")
 
     # A catch conducts only once its folding node has fallen about 0.5 V, when one input takes more than
     # its source gives. It then lets the tail steer fully, so the slew current is a source's whole current.
@@ -52,7 +52,7 @@ def draw():
     sheet.nfet("Mcatch2", 3 * STEP, -1000, W=2, L=0.15, D="VDD", G="pdb", S="fold2", B="VSS",
                note="off in normal operation and in power-down")
 
-    # output branch, 13 uA a side at tt
+    # output branch, 20 uA a side at tt
     sheet.heading("output branch and mirror", 5 * STEP, -1150)
     sheet.pfet("Mcascode1", 5 * STEP, -1000, W=30, L=0.5, nf=6, D="mirror", G="vcp", S="fold1", B="VDD",
                note="weak inversion, as Mcascode2")
@@ -68,8 +68,8 @@ def draw():
                note="narrow, low gm for noise")
     sheet.nfet("Mpulldown", 11 * STEP, -1000, W=0.42, L=0.5, D="mirror", G="pd", S="VSS", B="VSS",
                note="turns the mirror off in power-down")
-    sheet.mim("Cout", 12 * STEP, -1000, "out", "VSS", side=13,
-              note="0.34 pF, keeps the phi1 and reset crossovers below the folding poles")
+    sheet.mim("Cout", 12 * STEP, -1000, "out", "VSS", side=18,
+              note="0.65 pF, keeps the phi1 and reset crossovers below the drawn folding poles")
 
     # auxiliary amplifier of the PMOS cascode: NMOS input, folded, so that its output reaches 0.7 V
     sheet.heading("auxiliary amplifier of the PMOS cascode", 0, -850)
@@ -97,7 +97,7 @@ def draw():
                note="one finger of the replica, small because its gate and well load aux_p")
     sheet.pfet("Maux_p_pullup", 10 * STEP, -700, W=0.42, L=0.35, D="aux_p", G="pdb", S="VDD", B="VDD",
                note="turns the PMOS cascode off in power-down")
-    sheet.mim("Caux_p", 11 * STEP, -700, "aux_p", "VSS", side=3,
+    sheet.mim("Caux_p", 11 * STEP, -700, "aux_p", "VSS", side=4,
               note="unity gain above the reset crossover, 50 deg or more")
 
     # auxiliary amplifier of the NMOS cascode: PMOS input, mirrored to a push-pull output
