@@ -68,8 +68,8 @@ def draw():
                note="narrow, low gm for noise")
     sheet.nfet("Mpulldown", 11 * STEP, -1000, W=0.42, L=0.5, D="mirror", G="pd", S="VSS", B="VSS",
                note="turns the mirror off in power-down")
-    sheet.mim("Cout", 12 * STEP, -1000, "out", "VSS", side=18,
-              note="0.65 pF, keeps the phi1 and reset crossovers below the drawn folding poles")
+    sheet.mim("Cout", 12 * STEP, -1000, "out", "VSS", side=17,
+              note="0.58 pF, keeps the phi1 and reset crossovers below the drawn folding poles")
 
     # auxiliary amplifier of the PMOS cascode: NMOS input, folded, so that its output reaches 0.7 V
     sheet.heading("auxiliary amplifier of the PMOS cascode", 0, -850)
