@@ -52,12 +52,12 @@ def draw():
     sheet.nfet("Mcatch2", 3 * STEP, -1000, W=2, L=0.15, D="VDD", G="pdb", S="fold2", B="VSS",
                note="off in normal operation and in power-down")
 
-    # output branch, 20 uA a side at tt
+    # output branch, 26 uA a side at tt
     sheet.heading("output branch and mirror", 5 * STEP, -1150)
     sheet.pfet("Mcascode1", 5 * STEP, -1000, W=30, L=0.5, nf=6, D="mirror", G="vcp", S="fold1", B="VDD",
-               note="weak inversion, as Mcascode2")
+               note="as Mcascode2")
     sheet.pfet("Mcascode2", 6 * STEP, -1000, W=30, L=0.5, nf=6, D="out", G="cascode_p", S="fold2", B="VDD",
-               note="weak inversion, 0.11 V left at ss_hot and 1.25 V")
+               note="moderate inversion, VGS 80 mV above VT at tt")
     sheet.nfet("Mcascode3", 7 * STEP, -1000, W=10, L=0.5, nf=2, D="mirror", G="vcn", S="low1", B="VSS",
                note="as Mcascode4")
     sheet.nfet("Mcascode4", 8 * STEP, -1000, W=10, L=0.5, nf=2, D="out", G="cascode_n", S="low2", B="VSS",

@@ -36,6 +36,16 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **aux_p 0.39 V above its level on falling steps (open).** In `top` at ss_cold fold2 falls to 0.76 V on each falling 0.5 V step, and aux_p rises from 0.71 V to 1.11 V, against an aim of 150 mV. The one-finger clamp needs that much to take the amplifier's current. aux_n stays within 0.19 V of its level. The falling steps still settle in 46.0 ns, under the rising steps' 50.3 ns (`signoff sim` of `top` at ss_cold). A wider clamp loads aux_p and slows vclampp's restart, as in the two entries above.
 
+**Reset and auxiliary margins lost to the drawn folding node.** On the extracted layout `signoff sim` of `ota_ac` gave a hold and reset margin of 31.3 deg and an auxiliary margin of 30.8 deg at ss_cold. Only fold2 matters here, since taking fold1's wiring out of the extracted netlist changed neither figure. Its 42 fF of wiring nearly doubled the node's capacitance, and Mcascode2 carried only 10.8 uA there (0.19 mS). Fix: forty source fingers a side instead of 35, so that the output branch carries 26 uA at tt, a 17 um Cout (0.58 pF instead of 0.34 pF) that lowers the phi1 and reset crossovers, and a 4 um Caux_p. The larger branch current alone gave 47.2 deg and 45.3 deg at ss_cold, but it raised the noise estimate to 101.7 uVrms on the schematic. The larger Cout brings the noise back down. The margins below come from `signoff sim` of `ota_ac` on the extracted OTA.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| `pm_hold_reset_deg` | 54.9 | 55.5 | 56.5 | 52.2 |
+| `pm_aux_deg` | 53.6 | 55.7 | 56.7 | 50.4 |
+| `pm_deg` | 84.3 | 98.9 | 89.2 | 81.7 |
+
+These changes move three figures the wrong way. `top` now settles in 37.6 ns at tt and 52.2 ns at ss_cold, where it took 35.0 ns and 48.5 ns before. The gain of `signoff/ota.toml` falls from 74.1 dB to 71.6 dB at ss_hot, and the average supply current in `top` at tt rises to 387 uA. A scratch copy of the noise deck without the per-device shares gives 96.9 uVrms at tt and 85 C on the extracted OTA, where the earlier design gave 96.1 uVrms. Halving the PMOS cascodes to 15 um was also tried. It left the reset margin where it was and cut the auxiliary margin, because the smaller gate load on aux_p raised that loop's crossover.
+
 **Saturation margins not read.** In an ngspice control block `$model[vds]` reads as an element of a list, so the `ota_dc` deck found no device. Fix: each suffix variable carries its bracket.
 
 **Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C (open).** At that crossing `make crossings` gives the OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V falls 5.7% short once the idle cycle's drift is taken off, so the guard withholds its settling. The gain near the top of the range is the cause, as in the gain failure above.
@@ -84,6 +94,8 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Latch-up rules with taps at the edges only.** Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap, and the first layout tapped the substrate and the well only at the block's left and right edges, so Magic reported 140 violations in the middle of the block. Fix: rows of well taps along the bottom and top edges of the PMOS well, a substrate row below the tail row and substrate columns in the corridor and in a gap of the branch row.
 
-**Hold, reset and auxiliary phase margins lost on the extracted layout (open).** `signoff sim` of `ota_ac` on the extracted OTA gives a hold and reset margin of 43.5 deg at tt and 31.3 deg at ss_cold, against 59.2 deg and 55.7 deg on the schematic, and the PMOS cascode's auxiliary loop falls from 51.0 deg to 30.8 deg at ss_cold. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. The source rows and the spine above the cascode row give about 26 fF of it. Some 10 fF of that is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, each beside two VDD stripes, and lifting the rows' tracks from metal2 to metal4 in a scratch layout saved only 1.4 fF. With the folding nodes' wiring taken out of the extracted netlist, ss_cold returns to 44.7 deg and 46.0 deg, so the wiring cannot be cut far enough. Fewer, wider source fingers, which shorten both the stripes and the rows, and a sheet that budgets the drawn folding nodes must win the margin back. The layout moves these figures the wrong way.
+**Hold, reset and auxiliary phase margins lost on the extracted layout.** `signoff sim` of `ota_ac` on the extracted OTA gave a hold and reset margin of 43.5 deg at tt and 31.3 deg at ss_cold, against 59.2 deg and 55.7 deg on the schematic, and the PMOS cascode's auxiliary loop fell from 51.0 deg to 30.8 deg at ss_cold. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. The source rows and the spine above the cascode row give about 26 fF of it, and some 9 fF of each node's total is the coupling between the two folding nodes. With the folding nodes' wiring taken out of the extracted netlist, ss_cold returned only to 44.7 deg and 46.0 deg, so the wiring could not be cut far enough. Fix: the sheet budgets the drawn node, with more branch current and a larger Cout, as the entry on the reset and auxiliary margins under "OTA and bias" describes.
+
+**Output capacitor's riser too narrow.** The 17 um Cout reaches down to y = 1.4 um, and its VSS strip drops to the VSS track below it, because a riser up to the branch row would cross Caux_n. A riser that overlapped the strip by only 0.04 um left a metal4 sliver under 0.3 um (met4.1). Fix: the riser runs 1 um into the strip.
 
 **Gain and noise benches voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and `noise` lists each OTA device's share of the output noise by name. The extracted netlist numbers its devices afresh, so ngspice rejects both runs and the gain and noise rows are not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
