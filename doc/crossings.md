@@ -22,38 +22,41 @@ The passives go against the transistors at every crossing, since the kit lets R 
 
 Each row of `signoff/bhima.toml` that holds at every corner is judged at the crossings too. The target runs two corners at a time and takes about 8 minutes on this machine.
 
-## Results of the first cut
+## Results of the revised design
 
-Every figure below comes from the schematic of the first cut, from one run of `make crossings` (that is, `signoff sim` of each bench at each crossing). They must be taken again on the revised design.
+Every figure below comes from one run of `make crossings` on the revised design, with the extracted OTA and the booster's schematic (that is, `signoff sim` of each bench at each crossing).
 
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_cold_high_supply |
 |---|---|---|---|
-| `ota_dc` `gain_db`, lowest over 0.55 V to 1.25 V | 44.9 dB | 33.0 dB | 60.8 dB |
-| `ota_dc` `gain_09_db`, at 0.9 V | 55.1 dB | 57.0 dB | 62.9 dB |
-| `boost` `charge_up_pct` | -35.6% | 194.6% | 85.2% |
-| `boost` `charge_down_pct` | 186.0% | -12.8% | 121.4% |
-| `boost` `q_idle_fc` | -276.7 fC | 257.1 fC | -44.3 fC |
-| `boost` `timeout_ns` | 13.2 ns | 12.9 ns | 13.7 ns |
-| `boost` `sat_m3_mv` | 80.0 mV | -181.3 mV | -52.5 mV |
-| `boost` `rs2_ohm`, S2 in phi2 | 2110 ohm | 304 ohm | 150 ohm |
-| `top` `settle_ns` | 48.9 ns | withheld | 33.7 ns |
-| `top` `settle_rise_ns` | 48.9 ns | withheld | 33.4 ns |
-| `top` `settle_fall_ns` | 46.7 ns | 43.5 ns | 33.7 ns |
-| `top` `drift_mv` | -9.1 mV | 18.7 mV | -13.7 mV |
-| `top` `first_settle_ns` | 49.1 ns | 45.2 ns | 35.1 ns |
-| `top` `wake_ns` | 1461.0 ns | 1460.6 ns | 1460.4 ns |
-| `top` `ready_offset_mv` | 1.4 mV | 0.06 mV | 2.1 mV |
-| `top` `en_off_ns` | 14.6 ns | 14.0 ns | 14.4 ns |
-| `top` `iavg_ua` | 308.3 uA | 322.8 uA | 354.4 uA |
+| `ota_dc` `gain_db`, lowest over 0.55 V to 1.25 V | 85.6 dB | 65.6 dB | 87.9 dB |
+| `ota_dc` `gain_low_db`, at 0.55 V | 94.1 dB | 80.6 dB | 88.0 dB |
+| `ota_dc` `aux_p_sat_mv` | 141.7 mV | 66.0 mV | 110.1 mV |
+| `ota_dc` `aux_n_sat_mv` | 259.0 mV | 13.7 mV | 171.4 mV |
+| `boost` `q_idle_fc` | -36.8 fC | 10.2 fC | -21.8 fC |
+| `boost` `q_small_fc` | -31.9 fC | 12.9 fC | -17.8 fC |
+| `boost` `charge_up_pct` | 59.4% | 83.6% | 100.7% |
+| `boost` `charge_down_pct` | 100.2% | 74.0% | 112.9% |
+| `boost` `done_tripped` | 0 | 0 | 1 |
+| `boost` `timeout_ns` | 13.9 ns | 13.4 ns | 14.0 ns |
+| `boost` `sat_min_mv` | 118.4 mV | 42.4 mV | 92.4 mV |
+| `boost` `tau_ratio` | 1.21 | 1.28 | 1.44 |
+| `boost` `iq_ua` | 54.4 uA | 74.6 uA | 78.4 uA |
+| `top` `settle_ns` | 37.6 ns | 46.0 ns | 28.5 ns |
+| `top` `settle_rise_ns` | 37.6 ns | 46.0 ns | 28.5 ns |
+| `top` `settle_fall_ns` | 35.3 ns | 41.0 ns | 22.6 ns |
+| `top` `drift_mv` | -11.0 mV | 8.1 mV | -18.8 mV |
+| `top` `first_settle_ns` | 36.6 ns | 41.7 ns | 21.6 ns |
+| `top` `wake_ns` | 1461.0 ns | 1460.5 ns | 1460.4 ns |
+| `top` `ready_offset_mv` | 1.1 mV | 1.8 mV | 1.2 mV |
+| `top` `en_off_ns` | 14.6 ns | 13.9 ns | 10.3 ns |
+| `top` `iavg_ua` | 337.1 uA | 380.6 uA | 401.1 uA |
 
-The sequencer and the wake-up work at every crossing. READY rises 1.46 us after PD falls with VOUT within 2.1 mV of VCM, and the first integration after READY settles within 49.1 ns.
+The whole macro settles within 46.0 ns at every crossing, and every row of `top` that holds at every corner holds here. The rising step to 1.25 V at `ff_hot_low_supply`, which the first cut fell 5.7% short of, now settles.
 
 ## Failures at the crossings
 
-The OTA misses its 66 dB gain at every crossing, worst at `ff_hot_low_supply` with 33.0 dB against 35.0 dB at ss_hot, the locked corner of the same supply and temperature. This is the gain failure that the locked corners show already.
+The OTA gives 65.6 dB at `ff_hot_low_supply`, 0.4 dB under its 66 dB row, at 1.25 V. There the NMOS cascode's auxiliary amplifier keeps only 13.7 mV of saturation margin, against 61 mV at ff_hot, because the low supply and the high temperature squeeze its output range.
 
-At `ff_hot_low_supply` the whole macro gives no settling figure. The rising 0.5 V step from 0.75 V to 1.25 V moves VOUT by 490.3 mV, and with the idle cycle's drift of 18.7 mV taken off it is 5.7% short of its 500 mV, so the step guard withholds `settle_ns` and `settle_rise_ns`. The falling steps settle in 43.5 ns. The low gain near 1.25 V is the cause, so the gain-boosted output cascodes must mend it.
+The booster misses its own rows at the crossings as it does at the locked corners. Its zero-input charge is -36.8 fC at `ss_cold_low_passives`, where the rising step's charge is 59.4% of C1 times the input step, just under 60%, and the locked stretch row of 70% is missed too. The falling step's charge is 112.9% at `ff_cold_high_supply`. The detector ends the boost only at `ff_cold_high_supply`, and `tau_ratio` is 1.28 and 1.44 at the two fast crossings. Each of these has the causes that the booster's failures at the locked corners record.
 
-The booster's idle charge is -276.7 fC at `ss_cold_low_passives` and 257.1 fC at `ff_hot_low_supply`, larger than the 250 fC of a whole step, so the step's charge reads from -35.6% to 194.6% of C1 times the input step. M3 sits 181.3 mV below saturation at `ff_hot_low_supply` and 52.5 mV below at `ff_cold_high_supply`. Note that S2 measures 2110 ohm at `ss_cold_low_passives`, seven times its resistance at `ff_cold_high_supply`. Each of these is the booster failure of the locked corners, and the booster's revision must close it at the crossings as well.
-
-Every failure above stands in `signoff/pending` under `crossings` until the revised design is run again, and one that remains then must be kept as a row at its crossing or listed with its figure.
+These failures stand in `signoff/pending` under `crossings`. The run of the first cut, whose OTA gain was 33.0 dB at `ff_hot_low_supply` and whose booster's idle charge reached -277 fC, is in the history of this document.
