@@ -48,7 +48,9 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Saturation margins not read.** In an ngspice control block `$model[vds]` reads as an element of a list, so the `ota_dc` deck found no device. Fix: each suffix variable carries its bracket.
 
-**Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C (open).** At that crossing `make crossings` gives the OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V falls 5.7% short once the idle cycle's drift is taken off, so the guard withholds its settling. The gain near the top of the range is the cause, as in the gain failure above.
+**Step to 1.25 V short by 5.7% at ff, 1.62 V and 85 C.** At that crossing `make crossings` gave the first cut's OTA 33.0 dB, and in `top` the rising 0.5 V step from 0.75 V to 1.25 V fell 5.7% short once the idle cycle's drift was taken off, so the guard withheld its settling. Fix: the gain-boosted output cascodes. The revised design settles that step in 46.0 ns there.
+
+**Gain of 65.6 dB at ff, 1.62 V and 85 C (open).** `make crossings` on the revised design gives the extracted OTA 65.6 dB at 1.25 V at that crossing, 0.4 dB under its row. The NMOS cascode's auxiliary amplifier keeps only 13.7 mV of saturation margin there, against 61 mV at ff_hot, because the low supply and the high temperature squeeze its output range. Its output stage needs more room at the low supply.
 
 **ota_dc and noise void on the extracted OTA.** Both benches probed the OTA's devices by their sheet names, and the extracted netlist numbers its devices afresh, so ngspice stopped on the first probe and neither `ota_gain` nor `noise` was measured on the layout. Net names survive extraction. Fix: `ota_dc` reads each auxiliary-amplifier device's VDS and VDS,sat from a probe replica of the same model and size in the testbench, whose terminals are ideal copies of the OTA's node voltages, so it draws nothing from the OTA. On the schematic the replicas give every device's margin as the direct probes did, within 1 nV at tt and ss_hot. `tests/test_ota_dc_replicas.py` holds the replicas to the sheet's sizes and nets. The noise bench now writes every contributor's integrated noise, and `measure.noise` sums the shares by top-level instance and names the five largest single contributors by whatever names the run gives. On the extracted OTA, `signoff sim` of `ota_dc` gives 74.1 dB at ss_hot, the lowest of the four corners, and `noise` gives 96.1 uVrms at tt and 85 C. The layout moves the noise the wrong way, from 93.9 uVrms on the schematic, and the bias's share rises from 3.3% to 4.5%.
 
