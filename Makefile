@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch tools/check_netlist.py
 
 seq: build/seq/seq.spice
 
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/booster.gds
 
 # Magic writes the GDS from the kit's device generators; it runs in build/layout so that nothing lands in the tree.
 build/layout/ota.gds: layout/ota.tcl
@@ -32,6 +32,12 @@ build/layout/ota.gds: layout/ota.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/ota.tcl > ota.log 2>&1 < /dev/null
 	@grep -q "layout written" build/layout/ota.log || { tail -20 build/layout/ota.log; exit 1; }
+
+build/layout/booster.gds: layout/booster.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/booster.tcl > booster.log 2>&1 < /dev/null
+	@grep -q "layout written" build/layout/booster.log || { tail -20 build/layout/booster.log; exit 1; }
 
 # The picture of the layout is committed, so it is drawn on request and not in the build
 png: build/layout/ota.gds layout/png.py
