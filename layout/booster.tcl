@@ -167,7 +167,7 @@ proc finger {nf l k} {
 
 # A device centred at (cx, y). Its outer stripes go to the gap on the left, its inner ones to the gap on the right,
 # and its gate to the channel from the contact row on the channel's side.
-proc put_device {name cx y direction} {
+proc put_device {name cx y direction {spines {}}} {
     global table shapes device
     lassign [dict get $table $name] model size left_net gate_net right_net
     global [string toupper $size]
@@ -180,8 +180,8 @@ proc put_device {name cx y direction} {
     set right [expr {$cx + $width / 2.0}]
     dict set device $name [list $left $right]
 
-    # Gate bars join every finger at both contact rows, since narrow fingers alternate their contacts. The poly bar
-    # reaches in to the fingers' ends, which the kit's generator leaves short of the far row.
+    # Gate bars join every finger at both contact rows, since narrow fingers alternate their contacts. A PMOS poly
+    # bar reaches in to the fingers' ends, which the kit's generator leaves short of the far row.
     set finger_w [expr {$w / double($nf)}]
     set offset [expr {[string match p* $model] ? 0.32 : 0.275}]
     set reach [max [expr {$l / 2.0}] 0.165]
@@ -190,7 +190,9 @@ proc put_device {name cx y direction} {
     foreach side {1 -1} {
         set row_y [expr {$y + $side * ($finger_w / 2.0 + $offset)}]
         rect poly $bar_left [expr {$row_y - 0.165}] $bar_right [expr {$row_y + 0.165}]
-        rect poly $bar_left $row_y $bar_right [expr {$row_y - $side * 0.23}]
+        if {[string match p* $model]} {
+            rect poly $bar_left $row_y $bar_right [expr {$row_y - $side * 0.2}]
+        }
         set half [max [expr {($bar_right - $bar_left) / 2.0 - 0.02}] 0.2]
         set middle [expr {($bar_right + $bar_left) / 2.0}]
         rect metal1 [expr {$middle - $half}] [expr {$row_y - 0.115}] [expr {$middle + $half}] [expr {$row_y + 0.115}]
@@ -202,7 +204,11 @@ proc put_device {name cx y direction} {
     foreach parity {0 1} net [list $left_net $right_net] {
         set dy [expr {$nf == 1 ? 0 : ($parity == 0 ? -0.25 : 0.25)}]
         set pin_y [expr {$y + $dy}]
-        set spine [expr {$parity == 0 ? $left - 0.2 : $right + 0.2}]
+        if {$spines eq ""} {
+            set spine [expr {$parity == 0 ? $left - 0.2 : $right + 0.2}]
+        } else {
+            set spine [lindex $spines $parity]
+        }
         set xs [list $spine]
         for {set k $parity} {$k <= $nf} {incr k 2} {
             set x [expr {$cx + [stripe $nf $l $k]}]
@@ -266,7 +272,7 @@ proc place_row {tokens y direction x} {
     return [list $start [expr {$x - $gap}] $row_height]
 }
 
-# Two rows in slots, each NMOS under its PMOS, so that the gaps and gates of a slot line up
+# Two rows in slots, each NMOS under its PMOS, so that the gates and the spines of a slot line up
 proc place_pairs {pairs y_low y_high x} {
     set gap 1.1
     set start $x
@@ -280,7 +286,7 @@ proc place_pairs {pairs y_low y_high x} {
             if {[lindex $token 0] in {ptap ntap}} {
                 put_tap $token $cx $y [expr {$direction eq "up" ? 1.3 : 2.0}] $direction
             } else {
-                put_device $token $cx $y $direction
+                put_device $token $cx $y $direction [list [expr {$x - 0.2}] [expr {$x + $width + 0.2}]]
             }
         }
         set x [expr {$x + $width + $gap}]
@@ -570,6 +576,7 @@ foreach slot [inverter MSTEADY2 steady1 steady2 SLOW] { lappend logic_high $slot
 foreach slot [inverter MSTEADY3 steady2 steady3] { lappend logic_high $slot }
 foreach slot [nor MSTEADY {steady3 unsettled} steady] { lappend logic_high $slot }
 foreach slot [nor MDONEB {steady quiet done} doneb] { lappend logic_high $slot }
+lappend logic_high {{ptap VSS} {ntap VDD}}
 foreach slot [nor MDONE {armb doneb} done] { lappend logic_high $slot }
 foreach slot [nand MGATE {arm toutb doneb} enable] { lappend logic_high $slot }
 foreach slot [inverter MEN enable en DRIVER] { lappend logic_high $slot }
@@ -640,7 +647,7 @@ proc mim {name side x y top_net bottom_net band} {
     move to [i $x] [i $y]
     select clear
     foreach net [list $top_net $bottom_net] riser_x [list [expr {$x + 0.9}] [expr {$x + $side + 1.4}]] \
-            riser_y [list [expr {$y + 1.0}] [expr {$y + 0.1}]] {
+            riser_y [list [expr {$y + 1.0}] [expr {$y + 0.5}]] {
         set to [track_y $band.$net]
         via2 $riser_x $to
         via3 $riser_x $to
@@ -670,7 +677,7 @@ proc free {x net} {
         lappend ys $y
         foreach spine $spines {
             lassign $spine spine_band spine_x low high
-            if {$spine_band eq $band && abs($x - $spine_x) < 0.75 && $y > $low - 0.55 && $y < $high + 0.55} {
+            if {$spine_band eq $band && abs($x - $spine_x) < 0.75 && $y > $low - 0.76 && $y < $high + 0.76} {
                 return 0
             }
         }
@@ -693,7 +700,7 @@ dict for {net bandlist} $channels {
     set chosen {}
     for {set step 0} {$step < 2000} {incr step} {
         set x [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
-        if {$x < 0.6 || $x > $block_right} { continue }
+        if {$x < -1.5 || $x > $block_right + 3.0} { continue }
         if {[free $x $net]} { set chosen $x; break }
     }
     if {$chosen eq ""} { error "no place for the spine of $net" }
