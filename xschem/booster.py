@@ -47,11 +47,6 @@ NMOS_LVT, PMOS_LVT, NMOS_STANDARD, PMOS_STANDARD, PMOS_HVT = (
     "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 COLUMNS, COLUMN_WIDTH, ROW_HEIGHT, TOP = 6, 480, 200, -700
 
-WIRE_LOADS = {"a": "70f", "vb": "60f", "vp": "10f", "plevel": "10f", "nlevel": "10f", "pstack": "3f", "nstack": "3f", "gp": "15f", "gn": "15f",
-              "pmid": "15f", "nmid": "15f", "psource": "10f", "nsource": "10f", "pdrain": "10f", "ndrain": "10f", "pdiode": "3f", "ndiode": "3f", "ncas": "10f", "en": "10f", "enb": "10f",
-              "ctop": "5f", "cbottom": "5f", "ngate": "5f", "close3": "5f", "close3b": "5f"}
-
-
 
 class GridSheet(Sheet):
     """Sheet filled row by row, each group of devices starting on a new row under its heading."""
@@ -299,10 +294,6 @@ def draw():
     sheet.inverter("MEN", "enable", "en", size="driver", note="drives the gates of both mirrors' switches")
     sheet.inverter("MENB", "en", "enb", size="driver", note="drives the gates of both mirrors' switches")
 
-    ports = [net for _, net in PORTS]
-    loads = [(net, WIRE_LOADS.get(net, "1f" if "stack" in net else "2f")) for net in sheet.nets if net not in ports]
-    sheet.wire_loads(loads, 0, TOP + (sheet.row + 3) * ROW_HEIGHT, columns=12,
-                     note="a and vb carry the deep-n-well p-well and n-well junctions of M1 to M4")
     return sheet
 
 
