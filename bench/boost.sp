@@ -42,19 +42,64 @@ xbias VDD 0 IBIAS sleep sleepb vbn vbp vcn vcp ibp ibn itime vrefp vrefn vclampp
 xscnet VDD 0 VIN VCM x VOUT p1 p1b p1d p1db p2 p2b p2d p2db reset resetb scnet
 xdut VDDB 0 VIN VCM VOUT ibp ibn sleep sleepb p1 p1b p1d p1db p2 p2b p2d p2db arm tout booster
 
+* copies of the booster's nets
+* Each device that the bench reads is a probe replica of its size outside the booster, because extraction
+* numbers the booster's devices afresh and keeps only its net names. The replicas' terminals are ideal copies of
+* the booster's node voltages, so they draw nothing from it.
+ecopy_gp copy_gp 0 xdut.gp 0 1
+ecopy_ngate copy_ngate 0 xdut.ngate 0 1
+ecopy_a copy_a 0 xdut.a 0 1
+ecopy_gn copy_gn 0 xdut.gn 0 1
+ecopy_vp copy_vp 0 xdut.vp 0 1
+ecopy_vb copy_vb 0 xdut.vb 0 1
+ecopy_nreplica copy_nreplica 0 xdut.nreplica 0 1
+ecopy_ibp copy_ibp 0 ibp 0 1
+ecopy_VDD copy_VDD 0 VDDB 0 1
+ecopy_ctop copy_ctop 0 xdut.ctop 0 1
+ecopy_p2 copy_p2 0 p2 0 1
+ecopy_p2b copy_p2b 0 p2b 0 1
+ecopy_cbottom copy_cbottom 0 xdut.cbottom 0 1
+ecopy_close3 copy_close3 0 xdut.close3 0 1
+ecopy_VCM copy_VCM 0 VCM 0 1
+ecopy_close3b copy_close3b 0 xdut.close3b 0 1
+
+* probe replicas of M1 to M4, the feed source and the switches S2 and S3
+xreplica_m1_0 copy_gp copy_ngate copy_a copy_a sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xreplica_m1_1 copy_gp copy_ngate copy_a copy_a sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xreplica_m3_0 copy_gn copy_vp copy_a copy_a sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+xreplica_m3_1 copy_gn copy_vp copy_a copy_a sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+xreplica_m2_0 copy_ngate copy_ngate copy_vb copy_vb sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xreplica_m4_0 copy_nreplica copy_vp copy_vb copy_vb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+xreplica_mfeed copy_ngate copy_ibp copy_VDD copy_VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+xreplica_s2n copy_ctop copy_p2 copy_a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xreplica_s2p copy_ctop copy_p2b copy_a copy_VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=14 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+xreplica_s3n copy_cbottom copy_close3 copy_VCM 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+xreplica_s3p copy_cbottom copy_close3b copy_VCM copy_VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
+
 .options reltol=1e-4
 .save i(vhold) i(vddb) v(phi2) v(tout) v(xdut.en) v(xdut.done) v(xdut.close3) v(xdut.a) v(xdut.vb) v(xdut.cbottom)
-+ @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
-+ @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm3_1.msky130_fd_pr__pfet_01v8_lvt[gm]
-+ @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmfeed.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmfeed.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xs2n.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xs2p.msky130_fd_pr__pfet_01v8_lvt[gds]
-+ @m.xdut.xs3n.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xs3p.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreplica_m1_1.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xreplica_m3_1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xreplica_m1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
++ @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xreplica_m3_1.msky130_fd_pr__pfet_01v8_lvt[gm]
++ @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xreplica_m2_0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xreplica_m2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xreplica_m4_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_m4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xreplica_mfeed.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_mfeed.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xreplica_s2n.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xreplica_s2p.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xreplica_s3n.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xreplica_s3p.msky130_fd_pr__pfet_01v8_lvt[gds]
 
 .control
 set wr_singlescale
@@ -63,10 +108,10 @@ tran 0.05n 1615n
 
 * waveforms for measure.boost
 * M1 and M3 are two units each, so their currents and transconductances are the sums of both.
-let i1 = @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i3 = @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xm3_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let gm1 = @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm3 = @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xm3_1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let i1 = @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xreplica_m1_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let i3 = @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xreplica_m3_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let gm1 = @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xreplica_m1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm3 = @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xreplica_m3_1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let phi2 = v(phi2)
 let tout = v(tout)
 let en = v(xdut.en)
@@ -101,16 +146,16 @@ meas tran vb_idle find v(xdut.vb) at=600n
 meas tran a_idle find v(xdut.a) at=600n
 let vb_mv = vb_idle * 1000
 let a_mv = a_idle * 1000
-meas tran vds1 find @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[vds] at=600n
-meas tran vdsat1 find @m.xdut.xm1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=600n
-meas tran vds2 find @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[vds] at=600n
-meas tran vdsat2 find @m.xdut.xm2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=600n
-meas tran vds3 find @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds] at=600n
-meas tran vdsat3 find @m.xdut.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=600n
-meas tran vds4 find @m.xdut.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds] at=600n
-meas tran vdsat4 find @m.xdut.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=600n
-meas tran vdsf find @m.xdut.xmfeed.msky130_fd_pr__pfet_01v8_lvt[vds] at=600n
-meas tran vdsatf find @m.xdut.xmfeed.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=600n
+meas tran vds1 find @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[vds] at=600n
+meas tran vdsat1 find @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=600n
+meas tran vds2 find @m.xreplica_m2_0.msky130_fd_pr__nfet_01v8_lvt[vds] at=600n
+meas tran vdsat2 find @m.xreplica_m2_0.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=600n
+meas tran vds3 find @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[vds] at=600n
+meas tran vdsat3 find @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=600n
+meas tran vds4 find @m.xreplica_m4_0.msky130_fd_pr__pfet_01v8_lvt[vds] at=600n
+meas tran vdsat4 find @m.xreplica_m4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=600n
+meas tran vdsf find @m.xreplica_mfeed.msky130_fd_pr__pfet_01v8_lvt[vds] at=600n
+meas tran vdsatf find @m.xreplica_mfeed.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=600n
 let sat_m1_mv = (abs(vds1) - abs(vdsat1)) * 1000
 let sat_m2_mv = (abs(vds2) - abs(vdsat2)) * 1000
 let sat_m3_mv = (abs(vds3) - abs(vdsat3)) * 1000
@@ -133,10 +178,10 @@ print vb_mv a_mv sat_min_mv sat_m1_mv sat_m2_mv sat_m3_mv sat_m4_mv sat_feed_mv
 
 * equation (3) of the technique at the same point
 * C2 is its drawn 250 fF, and 1/gm is the larger of M1's and M3's, each the sum of its two units.
-meas tran gs2n find @m.xdut.xs2n.msky130_fd_pr__nfet_01v8_lvt[gds] at=600n
-meas tran gs2p find @m.xdut.xs2p.msky130_fd_pr__pfet_01v8_lvt[gds] at=600n
-meas tran gs3n find @m.xdut.xs3n.msky130_fd_pr__nfet_01v8_lvt[gds] at=600n
-meas tran gs3p find @m.xdut.xs3p.msky130_fd_pr__pfet_01v8_lvt[gds] at=600n
+meas tran gs2n find @m.xreplica_s2n.msky130_fd_pr__nfet_01v8_lvt[gds] at=600n
+meas tran gs2p find @m.xreplica_s2p.msky130_fd_pr__pfet_01v8_lvt[gds] at=600n
+meas tran gs3n find @m.xreplica_s3n.msky130_fd_pr__nfet_01v8_lvt[gds] at=600n
+meas tran gs3p find @m.xreplica_s3p.msky130_fd_pr__pfet_01v8_lvt[gds] at=600n
 meas tran gm1_idle find gm1 at=600n
 meas tran gm3_idle find gm3 at=600n
 let rs2_ohm = 1 / (gs2n + gs2p)
