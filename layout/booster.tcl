@@ -50,6 +50,7 @@ set DRIVER_P {4 0.15 1}
 set PULL_N {0.42 0.15 1}
 set PULL_P {0.42 0.35 1}
 set C2_SIDE 11
+set TRACK_PITCH 0.5
 set WINDOW_SIDE 3
 
 # Drawing helpers, in microns on Magic's 5 nm grid
@@ -308,7 +309,7 @@ proc reach {name x} {
 # The channel of a band holds one track a net: nets of the lower row at the bottom, shared nets in the middle,
 # nets of the upper row at the top, so that wires from the two rows meet only on shared nets
 proc channel {band bottom low_requests high_requests extra} {
-    global channels spines
+    global channels spines TRACK_PITCH
     set low {}
     set high {}
     foreach request $low_requests { lappend low [lindex $request 1] }
@@ -324,7 +325,7 @@ proc channel {band bottom low_requests high_requests extra} {
     foreach net $order {
         track $band.$net $y
         dict lappend channels $net $band
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + $TRACK_PITCH}]
     }
 
     # Spines and gate stubs into the channel
@@ -362,7 +363,7 @@ proc band {name bottom low_tokens {extra {}}} {
 }
 
 proc pair_band {name bottom pairs} {
-    global requests bands
+    global requests bands TRACK_PITCH
     set low_height 1.3
     set high_height 2.0
     foreach pair $pairs {
@@ -387,7 +388,7 @@ proc pair_band {name bottom pairs} {
     }
     set count [llength [lsort -unique [concat $nets_low $nets_high]]]
     set channel_bottom [expr {$y_low + $low_height / 2.0 + 0.3}]
-    set channel_top [expr {$channel_bottom + 0.5 + $count * 0.6 - 0.1}]
+    set channel_top [expr {$channel_bottom + 0.5 + $count * $TRACK_PITCH - 0.1}]
     set y_high [expr {$channel_top + 0.3 + $high_height / 2.0}]
 
     set requests {}
