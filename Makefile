@@ -39,9 +39,11 @@ build/layout/booster.gds: layout/booster.tcl
 		$(CURDIR)/layout/booster.tcl > booster.log 2>&1 < /dev/null
 	@grep -q "layout written" build/layout/booster.log || { tail -20 build/layout/booster.log; exit 1; }
 
-# The picture of the layout is committed, so it is drawn on request and not in the build
-png: build/layout/ota.gds layout/png.py
+# The pictures of the layouts are committed, so they are drawn on request and not in the build
+png: build/layout/ota.gds build/layout/booster.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/ota.gds doc/ota_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	$(PYTHON_EXE) layout/png.py build/layout/booster.gds doc/booster_layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 420 1300
 
 build/seq/seq.spice: rtl/seq.sv synth/seq.ys synth/seq_spice.py
 	@mkdir -p build/seq

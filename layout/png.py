@@ -5,7 +5,7 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, png, layer_properties):
+def main(gds, png, layer_properties, width=900, height=1000):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(layer_properties)
@@ -14,8 +14,8 @@ def main(gds, png, layer_properties):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 900, 1000)
+    view.save_image(png, int(width), int(height))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    main(*sys.argv[1:6])
