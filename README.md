@@ -2,7 +2,7 @@
 
 bhima-boost is a power-gated switched-capacitor integrator hard macro for SKY130. It is the first integrator of a duty-cycled sensor readout that sleeps between bursts, and it settles a 0.5 V output step to 0.1% within 60 ns. A modest folded-cascode OTA does the fine settling, while an open-loop slew booster, after Stevens and Miller ("A High-Slew Integrator for Switched-Capacitor Circuits", IEEE JSSC 1994, sections II and III), samples the input on a small copy of the input capacitor and pushes about the charge that the step needs straight onto the output. A SystemVerilog sequencer holds the integrator in reset after power-down and raises READY after a fixed count of clocks.
 
-The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. Every figure below comes from the schematic, with estimated wire loads and junction areas on every device. Nothing is drawn or extracted yet.
+The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. Every figure below comes from the schematic, with estimated wire loads and junction areas on every device. The OTA and the booster are also drawn and extracted, as described under Blocks.
 
 ## Block diagram
 
@@ -89,6 +89,10 @@ The OTA is also drawn, by the Magic script `layout/ota.tcl`, which places the ki
 
 ![Layout of the OTA](doc/ota_layout.png)
 
+The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The block is 64.8 um by 208.4 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
+
+![Layout of the booster](doc/booster_layout.png)
+
 Each leaf's sheet `xschem/<block>.sch` is typed out by its script, which holds the sizes and the reason for each. Edit the script and run it, never the sheet; `tests/test_schematics.py` fails when the two differ. The benches are plain ngspice decks in `bench/`, and the figures that ngspice's own `meas` cannot give are computed by the Python package `measure/`, which has its own tests.
 
 ## Building and testing
@@ -97,8 +101,8 @@ The project needs the machine's `signoff` command, the project's sign-off tool, 
 
 | Command | What it does |
 |---|---|
-| `make build` | Netlists the five leaf sheets, synthesises the sequencer to SPICE and draws the OTA's layout |
-| `make png` | Draws `doc/ota_layout.png` from the OTA's layout |
+| `make build` | Netlists the five leaf sheets, synthesises the sequencer to SPICE and draws the OTA's and the booster's layouts |
+| `make png` | Draws `doc/ota_layout.png` and `doc/booster_layout.png` from the layouts |
 | `make sim` | Builds, then runs `top` at tt and prints its figures |
 | `make test` | What CI runs: builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
@@ -119,4 +123,4 @@ The two `mc` times are for two seeds run side by side. At reltol 1e-5 and 1e-6 t
 
 ## Open items
 
-`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the layout of the booster, the planted circuit and logic faults, a DONE detector that trips, and the runs at the crossings of the specification's ranges. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.
+`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the planted circuit and logic faults, a DONE detector that trips, and the runs at the crossings of the specification's ranges. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.

@@ -107,3 +107,15 @@ Each failure met while building the first cut, with its cause and its fix. Every
 **Hold, reset and auxiliary phase margins lost on the extracted layout (open).** `signoff sim` of `ota_ac` on the extracted OTA gives a hold and reset margin of 43.5 deg at tt and 31.3 deg at ss_cold, against 59.2 deg and 55.7 deg on the schematic, and the PMOS cascode's auxiliary loop falls from 51.0 deg to 30.8 deg at ss_cold. Each folding node carries about 42 fF of wiring, where the sheet estimated 5 fF. The source rows and the spine above the cascode row give about 26 fF of it. Some 10 fF of that is the folding sources' own contact stripes, since 35 fingers of 2 um make 20 drain stripes a side, each beside two VDD stripes, and lifting the rows' tracks from metal2 to metal4 in a scratch layout saved only 1.4 fF. With the folding nodes' wiring taken out of the extracted netlist, ss_cold returns to 44.7 deg and 46.0 deg, so the wiring cannot be cut far enough. Fewer, wider source fingers, which shorten both the stripes and the rows, and a sheet that budgets the drawn folding nodes must win the margin back. The layout moves these figures the wrong way.
 
 **Gain and noise benches voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and `noise` lists each OTA device's share of the output noise by name. The extracted netlist numbers its devices afresh, so ngspice rejects both runs and the gain and noise rows are not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
+
+**PMOS fingers left off the gate.** The first booster layout had 10 standard-Vt PMOS devices where the sheet has 7, because the generator ends the fingers that are contacted on the far row 0.19 um short of the near row, and the script's poly bar stopped 0.025 um short of them. Fix: the poly bar of a PMOS reaches 0.2 um in from its contact row. The NMOS fingers already reach their bar.
+
+**Notched spines in the logic slots.** An NMOS under a wider PMOS put the two rows' spines 0.18 um apart, and the merged metal3 left notches that broke met3.2. Fix: both devices of a slot take their spines at the slot's edges, so the spines of a slot coincide on shared nets and never overlap on others.
+
+**Metal4 spines too close to spine ends, and none for VDD.** A spine's via stack cleared the metal3 spines by its width but not the end pads above it. With the clearance taken from the pads, no place inside the block was free in every channel that VDD and VSS use. Fix: the search for a spine's place runs past the block's left and right edges, where the supplies' spines now stand.
+
+**The booster's zero-input charge moved by the layout (open).** `signoff run` of the booster's own configuration gives +27.7 fC at tt, -18.0 fC at ss_cold, +37.6 fC at ss_hot and +31.5 fC at ff_hot on the extracted booster, against -14.7 fC at tt and -43.2 fC at ss_cold on the schematic without wire loads, so three corners now miss the 25 fC bar. Node a couples about 5 fF into each mirror gate and carries 178 fF in all at tt (147 fF on the schematic), and the charge moved from +23.9 fC to +27.4 fC at tt when the channel pitch went from 0.6 um to 0.5 um. Wider spacing of the charge amplifier's metal4 spines raised the coupling instead and was dropped. The layout moves the figure the wrong way at tt, ss_hot and ff_hot.
+
+**The booster is four times its area budget (open).** The booster is 64.8 um by 208.4 um, against 60 um by 50 um for the booster with C2. Each band of devices has a channel with one track a net, and the two logic bands alone take 55 um of height with 27 and 35 tracks. Rows that share a channel from both sides, as the logic does, would roughly halve the analog bands.
+
+**boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
