@@ -306,7 +306,8 @@ proc reach {name x} {
     dict with tracks $name { lappend xs $x }
 }
 
-# The channel of a band holds one track a net: nets of the lower row at the bottom, shared nets in the middle,
+# The channel of a band holds one track a net, and node a has an empty track on each side, since the mirrors
+# multiply by eight whatever it couples into their gates: nets of the lower row at the bottom, shared nets in the middle,
 # nets of the upper row at the top, so that wires from the two rows meet only on shared nets
 proc channel {band bottom low_requests high_requests extra} {
     global channels spines TRACK_PITCH
@@ -323,9 +324,11 @@ proc channel {band bottom low_requests high_requests extra} {
     foreach net $high { if {$net ni $low} { lappend order $net } }
     set y [expr {$bottom + 0.5}]
     foreach net $order {
+        if {$net eq "a"} { set y [expr {$y + $TRACK_PITCH}] }
         track $band.$net $y
         dict lappend channels $net $band
         set y [expr {$y + $TRACK_PITCH}]
+        if {$net eq "a"} { set y [expr {$y + $TRACK_PITCH}] }
     }
 
     # Spines and gate stubs into the channel
