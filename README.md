@@ -89,7 +89,7 @@ The OTA is also drawn, by the Magic script `layout/ota.tcl`, which places the ki
 
 ![Layout of the OTA](doc/ota_layout.png)
 
-The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The block is 64.8 um by 208.4 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
+The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The block is 64.8 um by 210.4 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
 
 ![Layout of the booster](doc/booster_layout.png)
 

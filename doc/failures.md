@@ -114,8 +114,8 @@ Each failure met while building the first cut, with its cause and its fix. Every
 
 **Metal4 spines too close to spine ends, and none for VDD.** A spine's via stack cleared the metal3 spines by its width but not the end pads above it. With the clearance taken from the pads, no place inside the block was free in every channel that VDD and VSS use. Fix: the search for a spine's place runs past the block's left and right edges, where the supplies' spines now stand.
 
-**The booster's zero-input charge moved by the layout (open).** `signoff run` of the booster's own configuration gives +27.7 fC at tt, -18.0 fC at ss_cold, +37.6 fC at ss_hot and +31.5 fC at ff_hot on the extracted booster, against -14.7 fC at tt and -43.2 fC at ss_cold on the schematic without wire loads, so three corners now miss the 25 fC bar. Node a couples about 5 fF into each mirror gate and carries 178 fF in all at tt (147 fF on the schematic), and the charge moved from +23.9 fC to +27.4 fC at tt when the channel pitch went from 0.6 um to 0.5 um. Wider spacing of the charge amplifier's metal4 spines raised the coupling instead and was dropped. The layout moves the figure the wrong way at tt, ss_hot and ff_hot.
+**The booster's zero-input charge moved by the layout (open).** The first layout gave +27.7 fC at tt, -18.0 fC at ss_cold, +37.6 fC at ss_hot and +31.5 fC at ff_hot in `signoff run` of the booster's own configuration, against -14.7 fC at tt and -43.2 fC at ss_cold on the schematic without wire loads. Node a coupled about 5 fF into each mirror gate, mostly through neighbouring tracks in the channels. Fix, in part: an empty track on each side of a in every channel, which cut that coupling to 3.6 fF into gp and 4.5 fF into gn. The same run now gives +16.1 fC at tt, -27.5 fC at ss_cold, +27.6 fC at ss_hot and +25.1 fC at ff_hot, so three corners still miss the 25 fC bar. A second empty track changed nothing, and wider spacing of the charge amplifier's metal4 spines raised the coupling instead. The layout moves the figure the wrong way at ss_hot and ff_hot.
 
-**The booster is four times its area budget (open).** The booster is 64.8 um by 208.4 um, against 60 um by 50 um for the booster with C2. Each band of devices has a channel with one track a net, and the two logic bands alone take 55 um of height with 27 and 35 tracks. Rows that share a channel from both sides, as the logic does, would roughly halve the analog bands.
+**The booster is four times its area budget (open).** The booster is 64.8 um by 210.4 um, against 60 um by 50 um for the booster with C2. Each band of devices has a channel with one track a net, and the two logic bands alone take 55 um of height with 27 and 35 tracks. Rows that share a channel from both sides, as the logic does, would roughly halve the analog bands.
 
 **boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
