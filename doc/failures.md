@@ -120,4 +120,14 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Output capacitor's riser too narrow.** The 17 um Cout reaches down to y = 1.4 um, and its VSS strip drops to the VSS track below it, because a riser up to the branch row would cross Caux_n. A riser that overlapped the strip by only 0.04 um left a metal4 sliver under 0.3 um (met4.1). Fix: the riser runs 1 um into the strip.
 
-**Gain and noise benches voided on the extracted netlist (open).** `ota_dc` saves the auxiliary amplifiers' devices by name for their saturation margins, and `noise` lists each OTA device's share of the output noise by name. The extracted netlist numbers its devices afresh, so ngspice rejects both runs and the gain and noise rows are not measured. The drawn OTA's own configuration measures the same gain with a deck that reads only ports.
+**PMOS fingers left off the gate.** The first booster layout had 10 standard-Vt PMOS devices where the sheet has 7, because the generator ends the fingers that are contacted on the far row 0.19 um short of the near row, and the script's poly bar stopped 0.025 um short of them. Fix: the poly bar of a PMOS reaches 0.2 um in from its contact row. The NMOS fingers already reach their bar.
+
+**Notched spines in the logic slots.** An NMOS under a wider PMOS put the two rows' spines 0.18 um apart, and the merged metal3 left notches that broke met3.2. Fix: both devices of a slot take their spines at the slot's edges, so the spines of a slot coincide on shared nets and never overlap on others.
+
+**Metal4 spines too close to spine ends, and none for VDD.** A spine's via stack cleared the metal3 spines by its width but not the end pads above it. With the clearance taken from the pads, no place inside the block was free in every channel that VDD and VSS use. Fix: the search for a spine's place runs past the block's left and right edges, where the supplies' spines now stand.
+
+**The booster's zero-input charge moved by the layout (open).** The first layout gave +27.7 fC at tt, -18.0 fC at ss_cold, +37.6 fC at ss_hot and +31.5 fC at ff_hot in `signoff run` of the booster's own configuration, against -14.7 fC at tt and -43.2 fC at ss_cold on the schematic without wire loads. Node a coupled about 5 fF into each mirror gate, mostly through neighbouring tracks in the channels. Fix, in part: an empty track on each side of a in every channel, which cut that coupling to 3.6 fF into gp and 4.5 fF into gn. The same run now gives +16.1 fC at tt, -27.5 fC at ss_cold, +27.6 fC at ss_hot and +25.1 fC at ff_hot, so three corners still miss the 25 fC bar. A second empty track changed nothing, and wider spacing of the charge amplifier's metal4 spines raised the coupling instead. The layout moves the figure the wrong way at ss_hot and ff_hot.
+
+**The booster is four times its area budget (open).** The booster is 64.8 um by 210.4 um, against 60 um by 50 um for the booster with C2. Each band of devices has a channel with one track a net, and the two logic bands alone take 55 um of height with 27 and 35 tracks. Rows that share a channel from both sides, as the logic does, would roughly halve the analog bands.
+
+**boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
