@@ -69,7 +69,7 @@ Rows that are missed, and parts not built yet, stand in `signoff/pending` with t
 
 ## Operation
 
-In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The booster is armed at phi2's rising edge and turns its outputs off at a timeout biased from IBIAS, about 13 ns at tt, so the OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
+In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The mirrors conduct while the macro is powered, and their outputs are steered to VCM while the booster is idle, so that no switching transient reaches VOUT. The booster is armed at phi2's rising edge and steers its outputs back to VCM once the detector has seen a starved mirror and both conduct again, or at a timeout biased from IBIAS, about 13 ns at tt. The OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
 
 While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's gated clock starts, RST holds CI shorted so that the OTA sits in unity gain at VCM, and a count runs. RST falls one period before READY rises, 1.4 us to 1.6 us after PD falls. The integration phase is held off until READY, so the output is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls within a nanosecond, without waiting for a clock.
 
@@ -77,9 +77,9 @@ While PD is high every phase is low, every branch is off and VOUT is held on CI.
 
 | Block | Source | Contents |
 |---|---|---|
-| `ota` | `xschem/ota.py` | Folded cascode with a low-Vt NMOS input pair in weak inversion, cascoded input drains, PMOS folding sources and a wide-swing NMOS cascode mirror |
-| `bias` | `xschem/bias.py` | Everything from IBIAS, with replica cascode biases, power-down switches and a weak IBIAS clamp |
-| `booster` | `xschem/booster.py` | C2 and its switches, charge amplifier M1 to M4, P and N mirrors of gain 8 with source followers and switched output cascodes, DONE detector with its latches |
+| `ota` | `xschem/ota.py` | Folded cascode with a low-Vt NMOS input pair in weak inversion, cascoded input drains, PMOS folding sources with NMOS catches, and output cascodes held by two auxiliary amplifiers with clamped outputs. In power-down its output devices are driven off. |
+| `bias` | `xschem/bias.py` | Everything from IBIAS, with replica cascode and auxiliary-amplifier references, power-down switches and a weak IBIAS clamp |
+| `booster` | `xschem/booster.py` | C2 and its switches, charge amplifier M1 to M4 at 5 uA idle, P and N mirrors of gain 8 with cascoded inputs whose outputs are steered between VOUT and VCM, DONE detector with legs of their own current and its latches |
 | `scnet` | `xschem/scnet.py` | C1, CI, low-Vt transmission gates S1 to S4 for bottom-plate sampling, a dummy on x for S4, and the reset switch |
 | `clkdrv` | `xschem/clkdrv.py` | Phase gates and buffers, delayed phases, power-down gating at the first gate, booster arm and timeout |
 | `seq` | `rtl/seq.sv` | Wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written out as SPICE |
