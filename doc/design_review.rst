@@ -119,3 +119,84 @@ the row so far.
      - The timeout is unconditional, so the outputs always turn off within it.
      - ``top`` and ``mc`` withhold the settling figures unless the booster turns off within 40 ns of PHI2's rising
        edge and stays off. Rows ``booster_release`` and ``booster_release_mismatch``.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read again as a design review, with its benches' waveforms and a copy of the
+macro whose booster is never armed. Rows FC-1 to FC-8 are what that reading showed. Rows FR-1 to FR-5 come from a
+reading of the revised plan against its budgets, by hand calculation. The last column names the test that covers
+each row and what it gives now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC-1
+     - The OTA's gain was 35 dB to 52 dB over the output range, against 66 dB, because the low-Vt PMOS gives a
+       gm/gds of 8 to 30 in the 0.15 V to 0.3 V left to each device at 1.62 V.
+     - Output cascodes boosted by two auxiliary amplifiers, a plain branch of at least 42 dB.
+     - ``ota_dc`` prints the gain at both ends of the range, row ``ota_gain`` at every corner. Met on the extracted OTA, lowest 71.6 dB at ss_hot and 1.25 V in ``signoff sim`` of ``ota_dc``, just under the 72 dB aim.
+   * - FC-2
+     - The booster's zero-input charge was -326 fC to +263 fC over the corners, larger than a whole step's
+       250 fC, and its detector never tripped.
+     - A 5 uA idle current in M1 and M3, cascoded mirror inputs, mirrors that conduct while the macro is powered with their outputs steered between VOUT and VCM, detector legs with a current of their own, and a no-starvation window.
+     - ``boost`` rows ``booster_idle_charge``, ``booster_charge_up``, ``booster_charge_down`` and
+       ``booster_detector`` at every corner. Open. The idle charge is within 25 fC except at ss_cold (-40.8 fC, the P mirror's gain), and the detector trips at tt only, as signoff/pending lists.
+   * - FC-3
+     - The booster cost 5.2 ns of settling at ss_cold against a copy whose booster is never armed.
+     - FC-2's fixes, and a bench that measures the benefit.
+     - ``unboost`` prints both settling times, ``gain_ns`` and ``tau_lin_ns``, row ``booster_benefit``.
+       Met at tt (7.29 ns) and ss_cold (3.93 ns) in ``signoff sim`` of ``unboost`` on the booster's schematic. The CI run on the drawn booster and the other two corners is recorded in README.
+   * - FC-4
+     - ``tau_ns`` ran from PHI2 and included S3's delay and the mirror, so it did not check the time constant.
+     - ``tau_ns`` is read on the charge amplifier's current from S3's closing with the idle current taken off, and
+       compared with ``tau_pred_ns`` at the simulated operating point.
+     - Row ``booster_time_constant`` on ``tau_ratio``, and the planted fault that doubles C2. Open at ss_cold (1.53) and ss_hot (1.39), where the falling step's time constant runs long.
+   * - FC-5
+     - M3 sat 70 mV to 186 mV below saturation at tt, ss_hot and ff_hot.
+     - The levels of M1 to M4 and the feed set so that all five are saturated at every corner.
+     - Row ``booster_saturation`` on ``sat_min_mv`` at every corner. Met, lowest 47 mV (M3 at ff_hot) in ``signoff sim`` of ``boost`` on the schematic.
+   * - FC-6
+     - Noise and the small-step mismatch row were met by less than 1%.
+     - FC-1 and FC-2, aiming at 90 uVrms and 70 ns.
+     - The locked rows ``noise`` and ``settle_mismatch_small``. Noise 97.4 uVrms and the 20 mV step 71.7 ns (mean plus 3 sigma of 30 seeds) in the CI run on the drawn OTA and booster. Both are met, and the 90 uVrms aim is missed.
+   * - FC-7
+     - The crossings of the specification's ranges were never run.
+     - ``make crossings``, outside CI.
+     - The section on crossings in its own document. Run again on the revised design, with the extracted OTA and the booster's schematic.
+   * - FC-8
+     - VOUT ran from 1.22 V to 1.83 V in 2.2 us of power-down at ff_hot, through the leakage of the low-Vt PMOS on
+       VOUT.
+     - In power-down the OTA's PMOS cascode is driven fully off through its auxiliary output and its mirror is pulled down, and the booster's outputs reach VOUT only through standard-Vt switches in series with the off mirror switches.
+     - ``pd`` prints ``hold_step_mv`` and ``hold_droop_mv``, rows ``powerdown_hold_low`` and
+       ``powerdown_hold_high`` at every corner. Met. In the CI run VOUT stays between 0.631 V and 1.154 V, with the largest droop 2.4 mV over 2 us.
+   * - FR-1
+     - Boosting cannot rescue a cascode out of headroom, and the PMOS cascode's gate must reach about 0.73 V at
+       ss_cold.
+     - A plain branch of at least 42 dB at both ends of the range, and a folded auxiliary amplifier with an NMOS
+       input for the PMOS cascode.
+     - ``ota_dc`` prints ``gain_low_db``, ``gain_high_db`` and the auxiliary amplifiers' saturation margins.
+       With the auxiliary amplifiers off, a scratch deck of the first sizing gave the plain branch at least 48 dB. The lowest auxiliary margin is 48 mV, aux_p at ff_hot, and 13.7 mV for aux_n at the hot low-supply crossing.
+   * - FR-2
+     - With a few uA of idle current the detector would trip only after the timeout.
+     - The detector's legs draw their own current from the bias.
+     - ``boost`` prints ``trip_ns`` and ``timeout_ns``, row ``booster_detector``. Open. The legs trip before the timeout at tt only.
+   * - FR-3
+     - On a falling step the folding node collapses and the PMOS cascode's auxiliary amplifier drives its output
+       towards VDD, and recovery would add 5 ns to 15 ns at ss_cold.
+     - NMOS catches let the tail steer fully, and a clamp holds the auxiliary output.
+     - ``top`` prints ``settle_rise_ns`` and ``settle_fall_ns``. On the first sizing the auxiliary output still rose 0.39 V on falling steps at ss_cold, against an aim of 0.15 V, while the falling steps settled sooner than the rising ones. This stays open.
+   * - FR-4
+     - The booster can save at most about half a linear-settling time constant.
+     - The aim is 0.4 of that time constant, the row at least zero.
+     - ``unboost`` prints ``tau_lin_ns`` beside ``gain_ns``. ``gain_ns`` was 1.46 of ``tau_lin_ns`` at tt and 0.68 at ss_cold on the booster's schematic.
+   * - FR-5
+     - A ratio against equation (3) cannot fail, even with C2 doubled.
+     - ``tau_pred_ns`` from the weak-inversion solution at the simulated operating point, equation (3) printed as
+       a bound.
+     - Row ``booster_time_constant`` and the planted fault ``tests/faults/double_c2.patch``. With C2 doubled, ``tau_ratio`` is 2.76 at tt and 3.21 at ss_cold in a scratch run of the patched copy.
