@@ -27,32 +27,34 @@ The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. Ever
 
 ## Results
 
-Each figure is the worst over the corners that its row names, from the whole `signoff run signoff/bhima.toml` listed in the last column, on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold.
+Each figure is the worst over the corners that its row names, from the CI run of commit ebbba50 (`signoff run signoff/bhima.toml` on a clean clone). The OTA and the booster are the extracted layouts, capacitance only, and the other blocks are schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| `main_typical`, 0.1% settling of a 0.5 V step, whole macro | at most 60 ns | 37.1 ns | tt | met |
-| `settle`, the same at every corner | at most 60 ns | 51.7 ns | ss_cold | met |
-| `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 59.2 ns | ss_cold, 30 seeds | met |
-| `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 79.1 ns | ss_cold, 30 seeds | met |
-| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 35.0 dB (52.5 dB at tt) | ss_hot | missed |
-| `ota_phase_margin`, phi2 network | at least 60 deg | 85.8 deg | ff_hot | met |
-| `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 61.5 deg | ss_hot | met |
-| `noise`, input-referred with kT/C, estimate from .noise | at most 100 uVrms | 99.6 uVrms | tt, 85 C | met |
-| `supply_current`, averaged over a clock period | at most 500 uA | 335.6 uA | tt | met |
-| `powerdown_current`, every supply and bias pin | at most 2 uA | 0.39 uA | ff_hot | met |
-| `wake`, PD falling to READY | at most 2000 ns | 1461 ns | ss_cold | met |
-| `wake_settled`, first integration after READY | at most 60 ns | 53.3 ns | ss_cold | met |
-| `ready_at_reset_level`, VOUT against VCM at READY | at most 10 mV | 2.9 mV | ff_hot | met |
-| `booster_release`, PHI2 rising to the booster off | at most 40 ns | 18.3 ns | ss_cold | met |
-| `booster_release_mismatch`, the same over mismatch | at most 40 ns | 21.2 ns | ss_cold, 30 seeds | met |
-| `booster_share` (stretch), booster charge over C1 times the input step | at least 70% | 75.5% | tt | met |
-| `settle_fast` (stretch), 0.1% settling at tt | at most 40 ns | 37.1 ns | tt | met |
-| `model_agreement`, `sequencer_bench`, `sequencer_reset`, `flow_*` | | | | not built yet |
+| `main_typical`, 0.1% settling of a 0.5 V step, whole macro | at most 60 ns | 34.5 ns | tt | met |
+| `settle`, the same at every corner | at most 60 ns | 49.8 ns | ss_hot | met |
+| `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 52.4 ns | ss_cold, 30 seeds | met |
+| `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 71.7 ns | ss_cold, 30 seeds | met |
+| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | met |
+| `ota_phase_margin`, phi2 network | at least 60 deg | 81.6 deg | ff_hot | met |
+| `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 51.9 deg | ff_hot | met |
+| `ota_aux_stability`, the auxiliary loops | at least 45 deg | 50.3 deg | ff_hot | met |
+| `noise`, input-referred with kT/C, estimate from .noise | at most 100 uVrms | 97.4 uVrms | tt, 85 C | met |
+| `supply_current`, averaged over a clock period | at most 500 uA | 415.7 uA | ff_hot | met |
+| `powerdown_current`, every supply and bias pin | at most 2 uA | 0.49 uA | ff_hot | met |
+| `powerdown_hold_low` and `powerdown_hold_high`, VOUT over 2 us of PD | 0.55 V to 1.25 V | 0.631 V and 1.154 V | ss_cold, ff_hot | met |
+| `booster_share` (stretch), booster charge over C1 times the input step | at least 70% | 93.2% | tt | met |
 
-The rows `ready_at_reset_level`, `booster_release` and `booster_release_mismatch` are the project's own. They hold that nothing is integrated before READY and that the booster is always disconnected within the phase. Note that the noise estimate and the 20 mV mismatch row meet their limits by less than 1%.
+The `top` figures of the same run, with the idle drift per cycle that the settling guard takes off and the input-referred offset that it implies (the drift over the gain of 4):
 
-Rows that are missed, and parts not built yet, stand in `signoff/pending` with their figure and reason. From the same run, `boost` at tt gives the booster 75.5% of the charge of a rising 0.5 V step and 103.1% of a falling one, a zero-input charge of -34 fC, tau_ns 7.4 (from PHI2's rising edge to 63% of the boost's charge, the late closing of the bottom-plate switch included) against tau_calc_ns 2.1 from the technique's equation at the simulated operating point, a timeout of 12.4 ns, vb at 625 mV and a at 632 mV. The saturation margins are 568 mV, 478 mV, -70 mV and 459 mV for M1 to M4 and 458 mV for the feed source, so M3 sits below saturation at tt.
+| Corner | `settle_rise_ns` | `settle_fall_ns` | `drift_mv` | Offset |
+|---|---|---|---|---|
+| tt | 34.5 ns | 26.8 ns | -7.2 mV | -1.8 mV |
+| ss_cold | 44.7 ns | 40.1 ns | -8.2 mV | -2.0 mV |
+| ss_hot | 49.8 ns | 47.1 ns | 1.5 mV | 0.4 mV |
+| ff_hot | 35.0 ns | 27.9 ns | -5.3 mV | -1.3 mV |
+
+In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and -1.06 mV/us at ff_hot, against an aim of 5 mV/us. The booster's own rows (`booster_idle_charge`, `booster_charge_up`, `booster_charge_down`, `booster_detector`, `booster_time_constant`, `booster_benefit`) and the rows still without a bench stand in `signoff/pending` with their figures. `unboost` gave a benefit of 7.29 ns at tt and 3.93 ns at ss_cold on the booster's schematic before it was drawn.
 
 ## Ports
 
