@@ -54,7 +54,7 @@ The `top` figures of the same run, with the idle drift per cycle that the settli
 | ss_hot | 49.8 ns | 47.1 ns | 1.5 mV | 0.4 mV |
 | ff_hot | 35.0 ns | 27.9 ns | -5.3 mV | -1.3 mV |
 
-In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and -1.06 mV/us at ff_hot, against an aim of 5 mV/us. The booster's own rows (`booster_idle_charge`, `booster_charge_up`, `booster_charge_down`, `booster_detector`, `booster_time_constant`, `booster_benefit`) and the rows still without a bench stand in `signoff/pending` with their figures. `unboost` gave a benefit of 7.29 ns at tt and 3.93 ns at ss_cold on the booster's schematic before it was drawn.
+In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and -1.06 mV/us at ff_hot, against an aim of 5 mV/us. The booster pays at every corner. `unboost` gives `gain_ns` of 4.93 ns at tt, 3.12 ns at ss_cold, 5.43 ns at ss_hot and 3.21 ns at ff_hot, that is 0.97, 0.51, 0.76 and 0.69 of `tau_lin_ns`, against an aim of 0.4. The booster's rows `booster_idle_charge`, `booster_charge_down`, `booster_detector` and `booster_time_constant` and the rows still without a bench stand in `signoff/pending` with their figures. Note that `booster_charge_up`, met on the booster's schematic, gives 117.3% at ss_hot on the drawn booster, so the run fails on it until the layout's coupling into the mirror gates is mended.
 
 ## Ports
 

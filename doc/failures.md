@@ -131,3 +131,5 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 **The booster is four times its area budget (open).** The booster is 64.8 um by 210.4 um, against 60 um by 50 um for the booster with C2. Each band of devices has a channel with one track a net, and the two logic bands alone take 55 um of height with 27 and 35 tracks. Rows that share a channel from both sides, as the logic does, would roughly halve the analog bands.
 
 **boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
+
+**Rising step's charge of 117.3% at ss_hot on the drawn booster (open).** In the CI run of commit ebbba50 `booster_charge_up` gives 117.3% at ss_hot on the extracted booster, against 108.5% on the schematic with wire loads. The coupling of node a into the mirror gates that moves the idle charge moves the step's charge too. This row was met on the schematic, so the run fails on it until the layout is mended.
