@@ -322,6 +322,22 @@ proc channel {band bottom low_requests high_requests extra} {
     foreach net $low { if {$net ni $high} { lappend order $net } }
     foreach net $low { if {$net in $high} { lappend order $net } }
     foreach net $high { if {$net ni $low} { lappend order $net } }
+
+    # A mirror gate takes a row band's top track, above its supply track. The enable lines share these channels and
+    # swing at every boost's start and end, and each femtofarad from them into a gate returns as eight times its
+    # charge on VOUT.
+    set gates [lmap net $order { expr {$net in {gp gn} ? $net : [continue]} }]
+    if {$gates ne "" && $high_requests eq "" && $extra eq ""} {
+        set order [lmap net $order { expr {$net in $gates ? [continue] : $net} }]
+        foreach supply {VSS VDD} {
+            if {$supply in $order} {
+                set order [concat [lsearch -all -inline -not -exact $order $supply] $supply]
+                break
+            }
+        }
+        set order [concat $order $gates]
+    }
+
     set y [expr {$bottom + 0.5}]
     foreach net $order {
         if {$net eq "a"} { set y [expr {$y + $TRACK_PITCH}] }
@@ -689,7 +705,7 @@ proc free {x net} {
     set ys [lsort -real $ys]
     foreach obstacle $obstacles {
         lassign $obstacle other low high
-        if {abs($x - $other) < 0.85 && [lindex $ys end] > $low - 0.5 && [lindex $ys 0] < $high + 0.5} { return 0 }
+        if {abs($x - $other) < 0.85 && [lindex $ys end] > $low - 0.85 && [lindex $ys 0] < $high + 0.85} { return 0 }
     }
     return 1
 }
@@ -701,11 +717,18 @@ dict for {net bandlist} $channels {
         foreach x [dict get $tracks $band.$net xs] { set sum [expr {$sum + $x}]; incr count }
     }
     set centre [expr {round($sum / $count / 0.05) * 0.05}]
+
+    # The spines of the mirror gates and of the charge amplifier's bias run outside all the others, gp right of the
+    # block and the rest left of it. The S3, window and enable lines cross the block's height, and a metal4
+    # neighbour that swings at a boost's start moves these nets by tens of millivolts, which the mirrors return
+    # eight times over on VOUT.
+    set outside [dict create gn -3.0 ngate -4.5 vb -6.0 vp -7.5 gp [expr {round(($block_right + 5.0) / 0.05) * 0.05}]]
     set chosen {}
-    for {set step 0} {$step < 2000} {incr step} {
+    if {[dict exists $outside $net]} { set chosen [dict get $outside $net] }
+    for {set step 0} {$chosen eq "" && $step < 2000} {incr step} {
         set x [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
         if {$x < -1.5 || $x > $block_right + 3.0} { continue }
-        if {[free $x $net]} { set chosen $x; break }
+        if {[free $x $net]} { set chosen $x }
     }
     if {$chosen eq ""} { error "no place for the spine of $net" }
     set ys {}
