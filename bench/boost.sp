@@ -87,8 +87,14 @@ xreplica_s3n copy_cbottom copy_close3 copy_VCM 0 sky130_fd_pr__nfet_01v8_lvt L=0
 xreplica_s3p copy_cbottom copy_close3b copy_VCM copy_VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
 
+* one unit of C1 and C2 on a ramp of its own
+* The MIM capacitance moves with the corner's cap setting by about 13%, C1 and C2 together, so each step's charge
+* is set against the corner's C1 times the input step. The unit's current from 1.2 ns to 1.8 ns gives its capacitance.
+xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+vunit unit_top 0 pwl(0 0 1n 0 2n 1)
+
 .options reltol=1e-4
-.save i(vhold) i(vddb) v(phi2) v(tout) v(xdut.en) v(xdut.done) v(xdut.close3) v(xdut.a) v(xdut.vb) v(xdut.cbottom)
+.save i(vhold) i(vddb) i(vunit) v(phi2) v(tout) v(xdut.en) v(xdut.done) v(xdut.close3) v(xdut.a) v(xdut.vb) v(xdut.cbottom)
 + @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xreplica_m1_1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xreplica_m3_0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xreplica_m3_1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xreplica_m1_0.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xreplica_m1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -120,7 +126,14 @@ let close3 = v(xdut.close3)
 let a = v(xdut.a)
 let cbottom = v(xdut.cbottom)
 let out = i(vhold)
-wrdata boost.dat phi2 tout en done close3 a cbottom out i1 i3 gm1 gm3
+let unit = i(vunit)
+wrdata boost.dat phi2 tout en done close3 a cbottom out i1 i3 gm1 gm3 unit
+
+* C1 at this corner, eight units, and the charge of a 0.125 V input step through it
+meas tran unit_current avg i(vunit) from=1.2n to=1.8n
+let unit_ff = -unit_current * 1e-9 * 1e15
+let step_charge = 8 * unit_ff * 1e-15 * 0.125
+print unit_ff
 
 * charge into VOUT in each phi2, from PHI2's rising edge to the next PHI1
 meas tran q_idle integ i(vhold) from=510.5n to=610.5n
@@ -133,8 +146,8 @@ let q_idle_fc = q_idle * 1e15
 let q_idle_second_fc = q_idle_second * 1e15
 let q_small_fc = q_small * 1e15
 let q_small_down_fc = q_small_down * 1e15
-let charge_up_pct = 100 * q_up / 0.25p
-let charge_down_pct = -100 * q_down / 0.25p
+let charge_up_pct = 100 * q_up / step_charge
+let charge_down_pct = -100 * q_down / step_charge
 let charge_pct = charge_up_pct
 if charge_down_pct < charge_pct
   let charge_pct = charge_down_pct
@@ -177,7 +190,7 @@ end
 print vb_mv a_mv sat_min_mv sat_m1_mv sat_m2_mv sat_m3_mv sat_m4_mv sat_feed_mv
 
 * equation (3) of the technique at the same point
-* C2 is its drawn 250 fF, and 1/gm is the larger of M1's and M3's, each the sum of its two units.
+* C2 is one unit at this corner, and 1/gm is the larger of M1's and M3's, each the sum of its two units.
 meas tran gs2n find @m.xreplica_s2n.msky130_fd_pr__nfet_01v8_lvt[gds] at=600n
 meas tran gs2p find @m.xreplica_s2p.msky130_fd_pr__pfet_01v8_lvt[gds] at=600n
 meas tran gs3n find @m.xreplica_s3n.msky130_fd_pr__nfet_01v8_lvt[gds] at=600n
@@ -190,7 +203,7 @@ let rgm_ohm = 1 / gm1_idle
 if 1 / gm3_idle > rgm_ohm
   let rgm_ohm = 1 / gm3_idle
 end
-let tau_calc_ns = 250f * (rs2_ohm + rs3_ohm + rgm_ohm) * 1e9
+let tau_calc_ns = unit_ff * 1e-15 * (rs2_ohm + rs3_ohm + rgm_ohm) * 1e9
 print tau_calc_ns rs2_ohm rs3_ohm rgm_ohm
 
 * booster supply in phi1, with the outputs off

@@ -8,7 +8,6 @@ from . import settle, waves
 # Start of each phi2 in the bench, at the 50% point of PHI2's edge. Each phase runs for PHASE.
 PHASES = {"idle": 510.5e-9, "up": 710.5e-9, "down": 1110.5e-9, "small_up": 1310.5e-9, "small_down": 1510.5e-9}
 PHASE = 94e-9
-C2 = 250e-15
 FRACTION = 1 - math.exp(-1)
 
 # The net charge is read over WINDOW after S3 closes, by when the boost and the mirror's tail are over, on a
@@ -21,7 +20,12 @@ GRID = 0.02e-9
 KICK_HIGH = 0.7
 KICK_LOW = 0.2
 
-COLUMNS = ("time", "phi2", "tout", "en", "done", "close3", "a", "cbottom", "out", "i1", "i3", "gm1", "gm3")
+# One MIM unit, C2's size, is ramped by UNIT_SLOPE apart from the circuit, and its current is read over UNIT_RAMP
+UNIT_RAMP = (1.2e-9, 1.8e-9)
+UNIT_SLOPE = 1e9
+UNIT_RANGE = (100e-15, 1e-12)
+
+COLUMNS = ("time", "phi2", "tout", "en", "done", "close3", "a", "cbottom", "out", "i1", "i3", "gm1", "gm3", "unit")
 
 
 def level(wave, name):
@@ -88,6 +92,18 @@ def rise_time(charge, fraction=FRACTION):
     raise waves.MeasureError("the net charge never reaches its final share")
 
 
+def unit_capacitance(wave):
+    """C2 at the simulated corner, in F, from the current of the ramped probe unit."""
+    currents = [-current for time, current in zip(wave["time"], wave["unit"]) if UNIT_RAMP[0] <= time <= UNIT_RAMP[1]]
+    if not currents:
+        raise waves.MeasureError("the probe unit's ramp is not in the waveform")
+    capacitance = sum(currents) / len(currents) / UNIT_SLOPE
+    if not UNIT_RANGE[0] <= capacitance <= UNIT_RANGE[1]:
+        raise waves.MeasureError(f"the probe unit reads {capacitance * 1e15:.4g} fF, outside "
+                                 f"{UNIT_RANGE[0] * 1e15:.0f} fF to {UNIT_RANGE[1] * 1e15:.0f} fF")
+    return capacitance
+
+
 def kick_ratio(wave):
     """Share of the bottom plate's step that reaches node a, C2/(C2 + Ca), from the two 5 mV steps. The two phases
     are taken one from the other, so that what they share cancels, and the decay of a after S3 closes is fitted
@@ -146,7 +162,8 @@ def time_constant(wave):
     ratio = kick_ratio(wave)
     if not 0 < ratio < 1:
         raise waves.MeasureError(f"the kick ratio {ratio:.3g} lies outside 0 to 1")
-    capacitance = C2 / ratio
+    c2 = unit_capacitance(wave)
+    capacitance = c2 / ratio
     tau0 = capacitance / gm
 
     taus, predictions, delays = [], [], []
@@ -169,7 +186,8 @@ def time_constant(wave):
         "tau_up_ns": taus[0] * 1e9,
         "tau_down_ns": taus[1] * 1e9,
         "tau0_ns": tau0 * 1e9,
-        "ca_ff": (capacitance - C2) * 1e15,
+        "c2_ff": c2 * 1e15,
+        "ca_ff": (capacitance - c2) * 1e15,
         "n_ut_mv": thermal * 1e3,
         "mirror_delay_ns": max(delays) * 1e9,
     }

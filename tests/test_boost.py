@@ -39,9 +39,11 @@ def at(times, values, moment):
     return values[index] + share * (values[index + 1] - values[index])
 
 
-def bench_wave(c2=250e-15, close_delay=2 * NS, lag=1 * NS, done=(11 * NS, 10 * NS), tout=13 * NS):
+def bench_wave(c2=250e-15, unit=None, close_delay=2 * NS, lag=1 * NS, done=(11 * NS, 10 * NS), tout=13 * NS):
     """The boost bench's columns: each phase's kick on a decays in weak inversion from S3's closing, the output is
-    eight times M1's current less M3's through a first-order lag, and done and tout rise at the times given."""
+    eight times M1's current less M3's through a first-order lag, done and tout rise at the times given, and the
+    probe unit, C2's size unless given, draws its charging current on the ramp from 1 ns to 2 ns."""
+    unit = c2 if unit is None else unit
     capacitance = c2 + CA
     decays = {phase: discharge(-size * c2 / capacitance, capacitance) for phase, size in INPUTS.items()}
     done_times = {"up": done[0], "down": done[1]}
@@ -73,6 +75,7 @@ def bench_wave(c2=250e-15, close_delay=2 * NS, lag=1 * NS, done=(11 * NS, 10 * N
         wave["i3"].append(three)
         wave["gm1"].append(one / THERMAL)
         wave["gm3"].append(three / THERMAL)
+        wave["unit"].append(-unit * 1e9 if 1 * NS < time < 2 * NS else 0.0)
     return wave
 
 
@@ -94,7 +97,7 @@ class TimeConstant(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.nominal = boost.figures(bench_wave())
-        cls.doubled = boost.figures(bench_wave(c2=500e-15))
+        cls.doubled = boost.figures(bench_wave(c2=500e-15, unit=250e-15))
 
     def test_measured_time_constant_agrees_with_its_prediction(self):
         self.assertAlmostEqual(self.nominal["tau_ratio"], 1.0, delta=0.03)
@@ -104,6 +107,27 @@ class TimeConstant(unittest.TestCase):
         self.assertAlmostEqual(self.nominal["ca_ff"], CA * 1e15, delta=5)
         self.assertAlmostEqual(self.nominal["n_ut_mv"], THERMAL * 1e3, delta=0.1)
         self.assertAlmostEqual(self.nominal["tau0_ns"], (250e-15 + CA) / (2 * IDLE / THERMAL) / NS, delta=0.05)
+
+    def test_probe_unit_known_answer(self):
+        self.assertAlmostEqual(self.nominal["c2_ff"], 250.0, delta=0.5)
+
+    def test_capacitance_corner_moves_c2_and_its_prediction(self):
+        high = boost.figures(bench_wave(c2=282e-15))
+        self.assertAlmostEqual(high["c2_ff"], 282.0, delta=0.5)
+        self.assertAlmostEqual(high["tau_ratio"], 1.0, delta=0.03)
+        self.assertAlmostEqual(high["ca_ff"], CA * 1e15, delta=5)
+
+    def test_probe_unit_without_ramp_gives_no_figure(self):
+        wave = bench_wave()
+        wave["unit"] = [0.0] * len(wave["time"])
+        with self.assertRaises(waves.MeasureError):
+            boost.figures(wave)
+
+    def test_probe_unit_of_the_wrong_sign_gives_no_figure(self):
+        wave = bench_wave()
+        wave["unit"] = [-current for current in wave["unit"]]
+        with self.assertRaises(waves.MeasureError):
+            boost.figures(wave)
 
     def test_both_steps_read_alike(self):
         self.assertAlmostEqual(self.nominal["tau_up_ns"], self.nominal["tau_down_ns"], delta=0.02)
