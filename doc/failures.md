@@ -132,4 +132,8 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
 
-**Rising step's charge of 117.3% at ss_hot on the drawn booster (open).** In the CI run of commit ebbba50 `booster_charge_up` gives 117.3% at ss_hot on the extracted booster, against 108.5% on the schematic with wire loads. The coupling of node a into the mirror gates that moves the idle charge moves the step's charge too. This row was met on the schematic, so the run fails on it until the layout is mended.
+**Step charges set against the nominal C1.** `boost` divided each step's charge by 250 fC, C1 times the input step at nominal capacitance, and the time constant's prediction took C2 as 250 fF. The MIM capacitance follows the corner's cap setting, and one unit is 282.0 fF at ss_cold and ss_hot and 217.5 fF at ff_hot against 248.6 fF at tt. C1 and C2 move together, so the booster's share of the step was read 13% high at the slow corners and 12% low at ff_hot, and the prediction 13% short or long. In the CI run of commit ebbba50 this gave `booster_charge_up` 117.3% at ss_hot, and after the layout's coupling was mended, 119.4% at ss_hot and 57.7% at ff_hot. Fix: the bench ramps one probe unit apart from the circuit and sets the charges and the prediction against the corner's own C1 and C2. `signoff sim` of `boost` on commit 2f6645b gives the rising step 102.6% at tt, 85.4% at ss_cold, 105.8% at ss_hot and 66.3% at ff_hot, and `tau_ratio` 1.16, 0.80, 1.13 and 0.90.
+
+**Rising step short at ff_hot (open).** The charge amplifier's own charge reaches about 90% of the step by 10 ns at ff_hot, but about a third of it is still held in the P mirror's input when the timeout ends the boost at 11.7 ns. The P input cascode takes most of the input diode's headroom there, so the input unit cannot follow a fast rise of M1's current.
+
+**Rising step's time constant against its prediction at ss_cold.** `tau_ratio` is 0.80 at ss_cold, on the row's edge, because the rising step's time constant (3.07 ns) is 21% shorter than the falling step's (3.90 ns) there, and the figure takes the step farther from its prediction.
