@@ -56,9 +56,13 @@ sim: build
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
+# Every configuration runs even after one fails, so that a run reports them all, and each prints its wall time
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "signoff/pending:"; cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); signoff run $$config || status=1; \
+		echo "$$config ran for $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: build signoff unit
 
