@@ -54,7 +54,7 @@ The `top` figures of the same run, with the idle drift per cycle that the settli
 | ss_hot | 49.8 ns | 47.1 ns | 1.5 mV | 0.4 mV |
 | ff_hot | 35.0 ns | 27.9 ns | -5.3 mV | -1.3 mV |
 
-In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and -1.06 mV/us at ff_hot, against an aim of 5 mV/us. The booster pays at every corner. `unboost` gives `gain_ns` of 4.93 ns at tt, 3.12 ns at ss_cold, 5.43 ns at ss_hot and 3.21 ns at ff_hot, that is 0.97, 0.51, 0.76 and 0.69 of `tau_lin_ns`, against an aim of 0.4. The booster's rows `booster_idle_charge`, `booster_charge_down`, `booster_detector` and `booster_time_constant` and the rows still without a bench stand in `signoff/pending` with their figures. Note that `booster_charge_up`, met on the booster's schematic, gives 117.3% at ss_hot on the drawn booster, so the run fails on it until the layout's coupling into the mirror gates is mended.
+In power-down, `pd` gives a droop of 0.19 mV/us at tt, 1.22 mV/us at ss_cold, 0.07 mV/us at ss_hot and -1.07 mV/us at ff_hot, against an aim of 5 mV/us (`signoff sim` of `pd` at commit 63afc63, extracted OTA and booster). The booster pays at every corner. `unboost` gives `gain_ns` of 4.82 ns at tt, 2.74 ns at ss_cold, 5.65 ns at ss_hot and 3.25 ns at ff_hot, that is 0.96, 0.45, 0.80 and 0.72 of `tau_lin_ns`, against an aim of 0.4 (`signoff sim` of `unboost` at commit 2f6645b). `boost` sets each step's charge against the corner's own C1 times the input step, because the MIM capacitance moves by about 13% with the corner's cap setting and C2 moves with it. The booster's rows `booster_idle_charge`, `booster_charge_down` and `booster_detector` and the rows still without a bench stand in `signoff/pending` with their figures.
 
 ## Ports
 
@@ -91,7 +91,7 @@ The OTA is also drawn, by the Magic script `layout/ota.tcl`, which places the ki
 
 ![Layout of the OTA](doc/ota_layout.png)
 
-The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The block is 64.8 um by 210.4 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
+The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The mirror gates take their band's top track above a supply track, and the spines of the mirror gates and of the charge amplifier's bias run outside the block, clear of the S3, window and enable lines, because each femtofarad from a line that swings once in a boost returns about 14 fC on VOUT. The block is 77.8 um by 210.9 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
 
 ![Layout of the booster](doc/booster_layout.png)
 
