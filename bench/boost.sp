@@ -80,8 +80,8 @@ xreplica_mfeed copy_ngate copy_ibp copy_VDD copy_VDD sky130_fd_pr__pfet_01v8_lvt
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
 xreplica_s2n copy_ctop copy_p2 copy_a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xreplica_s2p copy_ctop copy_p2b copy_a copy_VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=14 nf=1
-+ ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+xreplica_s2p copy_ctop copy_p2b copy_a copy_VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9 nf=1
++ ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.0322 nrs=0.0322
 xreplica_s3n copy_cbottom copy_close3 copy_VCM 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
 xreplica_s3p copy_cbottom copy_close3b copy_VCM copy_VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1

@@ -7,14 +7,16 @@ set FEED {8 1 2}
 set WINDOW_SOURCE {8 1 2}
 set AMPLIFIER_N {4 0.5 1}
 set AMPLIFIER_P {8 0.35 2}
-set MIRROR_P {4 0.35 1}
+set MIRROR_P {4 0.5 1}
 set MIRROR_N {5 0.25 1}
-set CASCODE_P {4 1 1}
+set MIRROR_INPUT_P {4.4 0.5 1}
+set MIRROR_INPUT_N {5.5 0.25 1}
+set CASCODE_P {6 0.5 2}
 set CASCODE_N {4 0.35 1}
-set INPUT_CASCODE_P {4.7 1 1}
-set LEVEL_P {2 0.35 1}
-set LEVEL_N {2.5 0.25 1}
-set LEVEL_CASCODE_P {4 1 1}
+set INPUT_CASCODE_P {7 0.5 2}
+set LEVEL_P {2.2 0.5 1}
+set LEVEL_N {2.75 0.25 1}
+set LEVEL_CASCODE_P {2 0.5 1}
 set LEVEL_CASCODE_N {16 0.35 4}
 set INPUT_SWITCH_P {2 0.15 1}
 set INPUT_SWITCH_N {2 0.15 1}
@@ -30,15 +32,15 @@ set DECOUPLING {5 4 1}
 set SWITCH1_N {2 0.15 1}
 set SWITCH1_P {2 0.35 1}
 set SWITCH2_N {4 0.15 1}
-set SWITCH2_P {14 0.35 4}
+set SWITCH2_P {9 0.35 3}
 set SWITCH3_N {8 0.15 2}
 set SWITCH3_P {16 0.35 4}
 set OUTPUT_SWITCH_P {16 0.15 4}
 set OUTPUT_SWITCH_N {16 0.15 4}
 set LEG_SWITCH_P {4 0.15 1}
 set LEG_SWITCH_N {2 0.15 1}
-set STEER_OUT_P {16 0.15 4}
-set STEER_DUMP_P {8 0.15 2}
+set STEER_OUT_P {16 0.35 4}
+set STEER_DUMP_P {8 0.35 2}
 set STEER_OUT_N {8 0.15 2}
 set STEER_DUMP_N {4 0.15 1}
 set LOGIC_N {0.42 0.15 1}
@@ -462,7 +464,7 @@ foreach index {0 1} {
     device DUMMY_N$index nfet_01v8_lvt AMPLIFIER_N a a a
     device DUMMY_P$index pfet_01v8_lvt AMPLIFIER_P a a a
 }
-device MNREP nfet_01v8_lvt MIRROR_N VSS nreplica nreplica
+device MNREP nfet_01v8_lvt MIRROR_INPUT_N VSS nreplica nreplica
 foreach index {0 1 2} {
     device MVP$index pfet_01v8_lvt AMPLIFIER_P ibn vp vp
 }
@@ -482,7 +484,7 @@ device S3N nfet_01v8_lvt SWITCH3_N VCM close3 cbottom
 device S3P pfet_01v8_lvt SWITCH3_P VCM close3b cbottom
 
 # P mirror
-device MPD pfet_01v8_lvt MIRROR_P VDD gp pdiode
+device MPD pfet_01v8_lvt MIRROR_INPUT_P VDD gp pdiode
 device MPSI pfet_01v8 INPUT_SWITCH_P pdiode VSS pdiode_source
 device MPCI pfet_01v8_lvt INPUT_CASCODE_P pdiode_source plevel gp
 foreach index {0 1 2 3 4 5 6 7} {
@@ -492,8 +494,8 @@ foreach index {0 1 2 3 4 5 6 7} {
     device MNC$index nfet_01v8 CASCODE_N nsource nlevel ndrain
 }
 device MPS pfet_01v8 OUTPUT_SWITCH_P pmid pd psource
-device MPOUT pfet_01v8 STEER_OUT_P pdrain enb VOUT
-device MPDUMP pfet_01v8 STEER_DUMP_P pdrain en VCM
+device MPOUT pfet_01v8_lvt STEER_OUT_P pdrain enb VOUT
+device MPDUMP pfet_01v8_lvt STEER_DUMP_P pdrain en VCM
 device MPLA pfet_01v8_lvt LEVEL_P VDD pstack pstack
 device MPLB pfet_01v8_lvt LEVEL_CASCODE_P pstack plevel plevel
 device MPR pfet_01v8_lvt RESERVOIR VDD plevel VDD
@@ -501,7 +503,7 @@ device DUMMY_PM0 pfet_01v8_lvt MIRROR_P VDD VDD VDD
 device DUMMY_PM1 pfet_01v8_lvt MIRROR_P VDD VDD VDD
 
 # N mirror
-device MND nfet_01v8_lvt MIRROR_N VSS gn ndiode
+device MND nfet_01v8_lvt MIRROR_INPUT_N VSS gn ndiode
 device MNSI nfet_01v8 INPUT_SWITCH_N ndiode VDD ndiode_source
 device MNCI nfet_01v8 CASCODE_N ndiode_source nlevel gn
 device MNS nfet_01v8 OUTPUT_SWITCH_N nmid pdb nsource

@@ -18,18 +18,18 @@ PORTS = [
 SIZES = {
     "bias_p": (16, 1), "bias_n": (4, 1), "feed": (8, 1), "window_source": (8, 1),
     "amplifier_n": (4, 0.5), "amplifier_p": (8, 0.35),
-    "mirror_p": (4, 0.35), "mirror_n": (5, 0.25),
-    "cascode_p": (4, 1), "cascode_n": (4, 0.35), "input_cascode_p": (4.7, 1),
-    "level_p": (2, 0.35), "level_n": (2.5, 0.25), "level_cascode_p": (4, 1), "level_cascode_n": (16, 0.35),
+    "mirror_p": (4, 0.5), "mirror_n": (5, 0.25), "mirror_input_p": (4.4, 0.5), "mirror_input_n": (5.5, 0.25),
+    "cascode_p": (6, 0.5), "cascode_n": (4, 0.35), "input_cascode_p": (7, 0.5),
+    "level_p": (2.2, 0.5), "level_n": (2.75, 0.25), "level_cascode_p": (2, 0.5), "level_cascode_n": (16, 0.35),
     "input_switch_p": (2, 0.15), "input_switch_n": (2, 0.15),
     "level_source": (4.4, 1), "level_sink": (1.1, 1), "gate_sink": (0.42, 1.05),
     "leg_source": (6.4, 1), "leg_sink": (1.6, 1), "follower_n": (1, 0.15), "follower_p": (1, 0.35),
     "sense_low_n": (1, 0.15), "sense_low_p": (0.42, 0.35), "sense_high_n": (0.42, 0.35), "sense_high_p": (1.68, 0.15),
     "reservoir": (10, 6), "decoupling": (5, 4),
-    "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (14, 0.35),
+    "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (9, 0.35),
     "switch3_n": (8, 0.15), "switch3_p": (16, 0.35),
     "output_switch_p": (16, 0.15), "output_switch_n": (16, 0.15), "leg_switch_p": (4, 0.15), "leg_switch_n": (2, 0.15),
-    "steer_out_p": (16, 0.15), "steer_dump_p": (8, 0.15), "steer_out_n": (8, 0.15), "steer_dump_n": (4, 0.15),
+    "steer_out_p": (16, 0.35), "steer_dump_p": (8, 0.35), "steer_out_n": (8, 0.15), "steer_dump_n": (4, 0.15),
     "logic_n": (0.42, 0.15), "logic_p": (1, 0.15),
     "slow_n": (0.42, 1), "slow_p": (0.84, 1),
     "low_n": (1.68, 0.15), "low_p": (0.42, 1),
@@ -138,7 +138,7 @@ def draw():
     for index in range(COUNTS["M3"]):
         sheet.pmos(f"M3_{index}", "amplifier_p", "gn", "vp", "a", "a",
                    f"M3, unit {index + 1} of {COUNTS['M3']}, 1:1 with M4 for 5 uA")
-    sheet.nmos("MNREP", "mirror_n", "nreplica", "nreplica", "VSS", "VSS",
+    sheet.nmos("MNREP", "mirror_input_n", "nreplica", "nreplica", "VSS", "VSS",
                "an N mirror input unit, so M4's drain sits where M3's does")
     for index in range(COUNTS["gate_level"]):
         sheet.pmos(f"MVP{index}", "amplifier_p", "vp", "vp", "ibn", "ibn",
@@ -169,7 +169,7 @@ def draw():
     sheet.group("P mirror",
                 "input and outputs are cascoded from plevel, so their drains sit about 0.15 V above gp at every corner; "
                 "the mirror conducts while the macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
-    sheet.pmos("MPD", "mirror_p", "pdiode", "gp", "VDD", "VDD", "input unit")
+    sheet.pmos("MPD", "mirror_input_p", "pdiode", "gp", "VDD", "VDD", "input unit")
     sheet.pmos("MPSI", "input_switch_p", "pdiode_source", "VSS", "pdiode", "VDD",
                "always on, an eighth of MPS so the input sees the outputs' switch drop", model=PMOS_STANDARD)
     sheet.pmos("MPCI", "input_cascode_p", "gp", "plevel", "pdiode_source", "VDD",
@@ -182,11 +182,10 @@ def draw():
     for index in range(8):
         sheet.pmos(f"MPC{index}", "cascode_p", "pdrain", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8")
     sheet.pmos("MPOUT", "steer_out_p", "VOUT", "enb", "pdrain", "VDD",
-               "steers the outputs to VOUT; as wide as MPS for the peak current, standard Vt for the power-down stack",
-               model=PMOS_STANDARD)
+               "steers the outputs to VOUT; low Vt, since a standard-Vt switch left the output cascodes in triode at "
+               "ss_cold; MPS holds the stack off in power down")
     sheet.pmos("MPDUMP", "steer_dump_p", "VCM", "en", "pdrain", "VDD",
-               "steers the outputs to VCM, so their drains stay near VOUT; half of MPOUT, it carries the idle current and the tail",
-               model=PMOS_STANDARD)
+               "steers the outputs to VCM, so their drains stay near VOUT; half of MPOUT, low Vt as MPOUT")
     sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at its idle density")
     sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD",
                "a cascode at half its idle density, so the input cascode keeps about 50 mV")
@@ -196,7 +195,7 @@ def draw():
     sheet.group("N mirror",
                 "input and outputs are cascoded from nlevel, so their drains sit about 0.15 V below gn at every corner; "
                 "the mirror conducts while the macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
-    sheet.nmos("MND", "mirror_n", "ndiode", "gn", "VSS", "VSS", "input unit")
+    sheet.nmos("MND", "mirror_input_n", "ndiode", "gn", "VSS", "VSS", "input unit")
     sheet.nmos("MNSI", "input_switch_n", "ndiode_source", "VDD", "ndiode", "VSS",
                "always on, an eighth of MNS so the input sees the outputs' switch drop", model=NMOS_STANDARD)
     sheet.nmos("MNCI", "cascode_n", "gn", "nlevel", "ndiode_source", "VSS", "input cascode, as an output cascode",
