@@ -18,9 +18,9 @@ PORTS = [
 SIZES = {
     "bias_p": (16, 1), "bias_n": (4, 1), "feed": (8, 1), "window_source": (8, 1),
     "amplifier_n": (4, 0.5), "amplifier_p": (8, 0.35),
-    "mirror_p": (4, 0.5), "mirror_n": (5, 0.25), "mirror_input_p": (4.4, 0.5), "mirror_input_n": (5, 0.25),
+    "mirror_p": (4, 0.5), "mirror_n": (5, 0.25), "mirror_input_p": (4.4, 0.5), "mirror_input_n": (5.25, 0.25),
     "cascode_p": (6, 0.5), "cascode_n": (4, 0.35), "input_cascode_p": (7, 0.5),
-    "level_p": (2.2, 0.5), "level_n": (2.5, 0.25), "level_cascode_p": (2, 0.5), "level_cascode_n": (16, 0.35),
+    "level_p": (2.2, 0.5), "level_n": (2.625, 0.25), "level_cascode_p": (2, 0.5), "level_cascode_n": (16, 0.35),
     "input_switch_p": (2, 0.15), "input_switch_n": (2, 0.15),
     "level_source": (4.4, 1), "level_sink": (1.1, 1), "gate_sink": (0.42, 1.05),
     "leg_source": (6.4, 1), "leg_sink": (1.6, 1), "follower_n": (1, 0.15), "follower_p": (1, 0.35),
