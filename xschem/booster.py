@@ -155,7 +155,7 @@ def draw():
     for name, plate, far, gate, gate_bar, size, note in (
             ("S1", "ctop", "vb", "p1", "p1b", "switch1", "small, little charge injection onto ctop"),
             ("S2", "ctop", "a", "p2", "p2b", "switch2",
-             "PMOS 3.5 times the NMOS width, so their kicks on a cancel at tt; the outputs multiply it by 8"),
+             "PMOS 2.25 times the NMOS width; the outputs multiply the kick on a by 8"),
             ("S4", "cbottom", "VIN", "p1d", "p1db", "switch1", "phi1 sampling has 95 ns"),
             ("S3", "cbottom", "VCM", "close3", "close3b", "switch3", "under 1 kohm at ss_hot")):
         sheet.nmos(name + "N", size + "_n", plate, gate, far, "VSS", note)
@@ -167,20 +167,23 @@ def draw():
     sheet.inverter("MCLN", "close3b", "close3", size="driver", note="drives the S3 gates")
 
     sheet.group("P mirror",
-                "input and outputs are cascoded from plevel, so their drains sit about 0.15 V above gp at every corner; "
-                "the mirror conducts while the macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
-    sheet.pmos("MPD", "mirror_input_p", "pdiode", "gp", "VDD", "VDD", "input unit")
+                "input and outputs are cascoded from plevel, which leaves the input unit about 0.28 V of drain voltage at "
+                "ff_hot, so the input takes eight times its idle current at every corner; the mirror conducts while the "
+                "macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
+    sheet.pmos("MPD", "mirror_input_p", "pdiode", "gp", "VDD", "VDD",
+               "input unit, a tenth wider than an output unit, so the steps stay under C1 times the step at ss, "
+               "where C2 is about 13% large")
     sheet.pmos("MPSI", "input_switch_p", "pdiode_source", "VSS", "pdiode", "VDD",
                "always on, an eighth of MPS so the input sees the outputs' switch drop", model=PMOS_STANDARD)
     sheet.pmos("MPCI", "input_cascode_p", "gp", "plevel", "pdiode_source", "VDD",
-               "a sixth wider than an output cascode, whose lower drain lets it sit about 10 mV lower")
+               "wide and short, so it carries eight times the idle current within plevel; it sits near triode at idle")
     for index in range(8):
         sheet.pmos(f"MPO{index}", "mirror_p", "pmid", "gp", "VDD", "VDD", f"output unit {index + 1} of 8")
     sheet.pmos("MPS", "output_switch_p", "psource", "pd", "pmid", "VDD",
                "standard Vt, off in power down, so the stack leaks little at ff_hot; its drop sits inside the cascode",
                model=PMOS_STANDARD)
     for index in range(8):
-        sheet.pmos(f"MPC{index}", "cascode_p", "pdrain", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8")
+        sheet.pmos(f"MPC{index}", "cascode_p", "pdrain", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8, as short as MPCI")
     sheet.pmos("MPOUT", "steer_out_p", "VOUT", "enb", "pdrain", "VDD",
                "steers the outputs to VOUT; low Vt, since a standard-Vt switch left the output cascodes in triode at "
                "ss_cold; MPS holds the stack off in power down")
@@ -188,14 +191,15 @@ def draw():
                "steers the outputs to VCM, so their drains stay near VOUT; half of MPOUT, low Vt as MPOUT")
     sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at its idle density")
     sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD",
-               "a cascode at half its idle density, so the input cascode keeps about 50 mV")
+               "about twice MPCI's density, so the input unit keeps its drain voltage while the input current rises")
     sheet.pmos("MPR", "reservoir", "VDD", "plevel", "VDD", "VDD",
                "about 0.5 pF, holds plevel while the cascode sources move at enable")
 
     sheet.group("N mirror",
                 "input and outputs are cascoded from nlevel, so their drains sit about 0.15 V below gn at every corner; "
                 "the mirror conducts while the macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
-    sheet.nmos("MND", "mirror_input_n", "ndiode", "gn", "VSS", "VSS", "input unit")
+    sheet.nmos("MND", "mirror_input_n", "ndiode", "gn", "VSS", "VSS",
+               "input unit, a twentieth wider than an output unit, which centres the zero-input charge over the corners")
     sheet.nmos("MNSI", "input_switch_n", "ndiode_source", "VDD", "ndiode", "VSS",
                "always on, an eighth of MNS so the input sees the outputs' switch drop", model=NMOS_STANDARD)
     sheet.nmos("MNCI", "cascode_n", "gn", "nlevel", "ndiode_source", "VSS", "input cascode, as an output cascode",

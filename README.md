@@ -54,7 +54,17 @@ The `top` figures of the same run, with the idle drift per cycle that the settli
 | ss_hot | 49.8 ns | 47.1 ns | 1.5 mV | 0.4 mV |
 | ff_hot | 35.0 ns | 27.9 ns | -5.3 mV | -1.3 mV |
 
-In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and -1.06 mV/us at ff_hot, against an aim of 5 mV/us. The booster pays at every corner. `unboost` gives `gain_ns` of 4.93 ns at tt, 3.12 ns at ss_cold, 5.43 ns at ss_hot and 3.21 ns at ff_hot, that is 0.97, 0.51, 0.76 and 0.69 of `tau_lin_ns`, against an aim of 0.4. The booster's rows `booster_idle_charge`, `booster_charge_down`, `booster_detector` and `booster_time_constant` and the rows still without a bench stand in `signoff/pending` with their figures. Note that `booster_charge_up`, met on the booster's schematic, gives 117.3% at ss_hot on the drawn booster, so the run fails on it until the layout's coupling into the mirror gates is mended.
+In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and -1.06 mV/us at ff_hot, against an aim of 5 mV/us. The booster pays at every corner. `unboost` gives `gain_ns` of 4.93 ns at tt, 3.12 ns at ss_cold, 5.43 ns at ss_hot and 3.21 ns at ff_hot, that is 0.97, 0.51, 0.76 and 0.69 of `tau_lin_ns`, against an aim of 0.4. The booster's rows `booster_detector` and `booster_time_constant` and the rows still without a bench stand in `signoff/pending` with their figures. Since that run, the drawn booster's mirrors and timeout have been reworked, and `signoff sim` of `boost` on commit b3a0b6d gives the figures below.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| `q_idle_fc` | +11.0 fC | -9.7 fC | +21.8 fC | +21.2 fC |
+| `charge_up_pct` | 92.9% | 92.9% | 97.1% | 88.3% |
+| `charge_down_pct` | 89.3% | 101.3% | 79.5% | 76.1% |
+| `tau_ratio` | 1.17 | 1.27 | 1.31 | 0.82 |
+| `sat_min_mv` | 105.4 mV | 51.7 mV | 111.7 mV | 47.0 mV |
+| `iq_ua` | 68.9 uA | 53.5 uA | 63.3 uA | 79.3 uA |
+| `done_tripped` | 0 | 0 | 0 | 0 |
 
 ## Ports
 
@@ -71,7 +81,7 @@ In power-down, `pd` gives a droop of 0.17 mV/us at tt, 1.19 mV/us at ss_cold and
 
 ## Operation
 
-In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The mirrors conduct while the macro is powered, and their outputs are steered to VCM while the booster is idle, so that no switching transient reaches VOUT. The booster is armed at phi2's rising edge and steers its outputs back to VCM once the detector has seen a starved mirror and both conduct again, or at a timeout biased from IBIAS, about 13 ns at tt. The OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
+In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The mirrors conduct while the macro is powered, and their outputs are steered to VCM while the booster is idle, so that no switching transient reaches VOUT. The booster is armed at phi2's rising edge and steers its outputs back to VCM once the detector has seen a starved mirror and both conduct again, or at a timeout biased from IBIAS, 11.6 ns at tt and 13.5 ns at ss_cold (`timeout_ns` of `boost`). The OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
 
 While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's gated clock starts, RST holds CI shorted so that the OTA sits in unity gain at VCM, and a count runs. RST falls one period before READY rises, 1.4 us to 1.6 us after PD falls. The integration phase is held off until READY, so the output is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls within a nanosecond, without waiting for a clock.
 
@@ -81,7 +91,7 @@ While PD is high every phase is low, every branch is off and VOUT is held on CI.
 |---|---|---|
 | `ota` | `xschem/ota.py` | Folded cascode with a low-Vt NMOS input pair in weak inversion, cascoded input drains, PMOS folding sources with NMOS catches, and output cascodes held by two auxiliary amplifiers with clamped outputs. In power-down its output devices are driven off. |
 | `bias` | `xschem/bias.py` | Everything from IBIAS, with replica cascode and auxiliary-amplifier references, power-down switches and a weak IBIAS clamp |
-| `booster` | `xschem/booster.py` | C2 and its switches, charge amplifier M1 to M4 at 5 uA idle, P and N mirrors of gain 8 with cascoded inputs whose outputs are steered between VOUT and VCM, DONE detector with legs of their own current and its latches |
+| `booster` | `xschem/booster.py` | C2 and its switches, charge amplifier M1 to M4 at 5 uA idle, P and N mirrors of eight output units on a slightly wider input unit, with cascoded inputs, whose outputs are steered between VOUT and VCM, DONE detector with legs of their own current and its latches |
 | `scnet` | `xschem/scnet.py` | C1, CI, low-Vt transmission gates S1 to S4 for bottom-plate sampling, a dummy on x for S4, and the reset switch |
 | `clkdrv` | `xschem/clkdrv.py` | Phase gates and buffers, delayed phases, power-down gating at the first gate, booster arm and timeout |
 | `seq` | `rtl/seq.sv` | Wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written out as SPICE |
@@ -91,7 +101,7 @@ The OTA is also drawn, by the Magic script `layout/ota.tcl`, which places the ki
 
 ![Layout of the OTA](doc/ota_layout.png)
 
-The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The block is 64.8 um by 210.4 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
+The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The block is 77.8 um by 210.3 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
 
 ![Layout of the booster](doc/booster_layout.png)
 

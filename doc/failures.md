@@ -94,7 +94,7 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **DONE tripped on a gap between the leg flags.** The legs respond in about 1 ns, and during a 0.125 V step there was a moment in which neither flagged while the P mirror still boosted, so done fell after 3 ns with 5% of the charge at tt and ff_hot. Fix: settled must hold for about 1.4 ns before it counts. This moves the trip later, and at ss_cold, ss_hot and ff_hot the timeout now ends the boost first (open).
 
-**P mirror gain low at ss_cold (open).** The zero-input charge at ss_cold (-40.8 fC in `signoff sim` of `boost`) comes from the P mirror, not the N. In a scratch run of `boost` the P output carried 0.924 of eight input units at ss_cold and 1.028 at tt, while the N output carried 1.003 and 1.005. At ss_cold gp sits at 1.0 V and plevel at 0.16 V, so the P input cascode is close to triode and the input unit sees about 67 mV more drain voltage than the output units. Raising plevel with wider level devices brought ss_cold to 0.946 and tt to 1.000, but at ff_hot it left the P input unit too little drain voltage to follow a step (the rising step delivered 12% to 25% of its charge), so it was dropped. Widening both P switches (MPS and MPSI) changed nothing, and an input cascode as narrow as an output cascode moved ss_cold to 0.955 and tt to 1.025.
+**P mirror gain low at ss_cold.** The zero-input charge at ss_cold (-40.8 fC in `signoff sim` of `boost`) comes from the P mirror, not the N. In a scratch run of `boost` the P output carried 0.924 of eight input units at ss_cold and 1.028 at tt, while the N output carried 1.003 and 1.005. At ss_cold gp sits at 1.0 V and plevel at 0.16 V, so the P input cascode is close to triode and the input unit sees about 67 mV more drain voltage than the output units. Raising plevel with wider level devices brought ss_cold to 0.946 and tt to 1.000, but at ff_hot it left the P input unit too little drain voltage to follow a step (the rising step delivered 12% to 25% of its charge), so it was dropped. Widening both P switches (MPS and MPSI) changed nothing, and an input cascode as narrow as an output cascode moved ss_cold to 0.955 and tt to 1.025. The cause was the standard-Vt steering switch MPDUMP, which dropped 0.25 V at idle and left the output cascodes at 0.05 V. Fix: MPOUT and MPDUMP in low Vt at L = 0.35 um. The P output now carries 1.03 of its share at ss_cold while the outputs are off, in a scratch copy of `boost` on the drawn booster.
 
 **Detector legs stalled below the replicas' range (open).** At ss_cold the leg gates (standard NMOS, high-Vt PMOS) switch near 0.45 V, below the replica cascodes' range of about 0.57 V to 1.05 V. A leg falling towards the gate's threshold therefore took its N replicas out of saturation, the net leg current collapsed and the leg stalled between the followers, so pboost never cleared and the timeout ended the boost. Low-Vt gates (PMOS 1.5/0.35 um) hold the legs near 0.8 V at ss_cold in a scratch run. Note that the gates must stay small, because a 4/0.35 um PMOS gate and a 4/0.35 um follower made the leg slow to resolve 1.4 uA at ff_hot.
 
@@ -102,7 +102,15 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **The detector's trip point against the boost's tail (open).** The mirrors' difference decays slowly after the peak (a time constant of about 3 ns at tt and 5 ns at ff_hot), so a trip at a fixed difference is either late or ends the boost early. With 2 uA a unit the flags clear at about 11 ns at tt against a 12.9 ns timeout. With 4 uA the falling step at ff_hot peaks barely above the trip, and the no-starvation window (2.6 ns after S3 at ff_hot) ended both steps' boosts at 4 ns with 26% and 21% of the charge. A longer window (C 4.25 um a side) let the flags set, but raised the idle charge to +31 fC at ff_hot and -37 fC at ss_cold and still delivered only 54% and 41%. Ratio legs (two units against three, no current of their own) tripped at 12.4 ns at tt and missed the rising step at ff_hot. A flag read at a threshold near the leg's quiet level set early, but cleared late and set falsely at idle at ff_hot. All of these were scratch runs of `boost`.
 
-**Idle supply and VCM (open).** The always-on mirrors carry eight idle units a side, 43 uA at tt, so the booster draws 72.8 uA at tt (`signoff sim` of `boost`). Reaching 40 uA needs either a lower idle current in M1 and M3, which lengthens the tail and slows the mirror's input pole, or switched mirrors whose enable and disable transients are solved another way. VCM carries the difference of the P and N idle output currents while the outputs are off, which is the P mirror's gain error times 43 uA (about 1 uA at tt and 3 uA at ss_cold). A node that the booster holds itself would need a buffer that sinks and sources that difference at VOUT's level, and a passive dump of two diodes fell to 0.61 V at ss_cold, so VCM was kept.
+**P mirror starved at ff_hot.** On the drawn booster the rising step delivered 57.7% at ff_hot (`signoff sim` of `boost`). A scratch copy of that run with the mirror currents saved showed M1 raising its current by 10 uA within 2 ns, while the P input unit took only 1.4 uA more, so gp held about 12 fC (100 fC at the outputs) when the timeout ended the boost. The input cascode MPCI set the limit. plevel sat 0.70 V below VDD, MPCI needed 0.57 V of it at idle, and the input unit was left with 0.12 V, which shrank further as the cascode's gate voltage rose with the current. A DC sweep of the P mirror alone gave a largest input current of 16.9 uA at ff_hot, 30.9 uA at ss_hot, 36.6 uA at tt and 60.5 uA at ss_cold. Fix: mirror units at L = 0.5 um, whose higher gate voltage leaves room for both devices, short and wide cascodes (7/0.5 um at the input, 6/0.5 um at the outputs) and a 2/0.5 um level cascode. The same sweep now reaches about 50 uA at ff_hot and 56 uA to 75 uA at the other corners, and the P input follows M1 within a few fC. These changes move two figures the wrong way. The booster grows from 64.8 um to 77.8 um in width, and `tau_ratio` rises from 1.27 to 1.31 at ss_hot.
+
+**Long cascodes too far from their taps.** The first widening used cascodes of 12/1 um and 14.1/1 um in three fingers and 32 um steering switches, and Magic found p-diffusion more than 15 um from an n-tap in the cascode and steering rows (LU.3). Fix: the short two-finger cascodes above and steering switches of 16/0.35 um and 8/0.35 um, which the DC sweep rates the same.
+
+**Step charge following the corners' capacitors and timeout.** With the P mirror mended, the two steps averaged 99.6% at tt, 113.8% at ss_cold, 94% at ss_hot and 83.6% at ff_hot (`signoff sim` of `boost`). C2 is a MIM unit, about 13% large at the ss corners and 12% small at ff_hot, and the timeout ramp on its MIM capacitor ran from 11.1 ns at ff_hot to 17.5 ns at ss_cold (PHI2 to tout in a scratch deck of clkdrv and bias), while the charge amplifier finishes soonest at ss_cold. Fix: the ramp on a 4/7 um NMOS gate capacitor, whose thinner oxide and lower threshold at ff lengthen the timeout where the MIM shortened it. `timeout_ns` now runs from 11.6 ns at tt to 13.5 ns at ss_cold. The P input unit is also a tenth wider than an output unit, so that the booster leaves part of the step to the OTA at the ss corners.
+
+**Zero-input charge from the P mirror's gain at the hot corners.** With equal units, the new P mirror carried 1.045 of its input at ff_hot while the outputs were off, because its output units sat 59 mV higher in drain voltage than the input unit, whose cascode works near triode. The idle charge rose to +31 fC at tt, +45 fC at ss_hot and +48 fC at ff_hot, and the falling step at ff_hot fell to 63.6%. Input units a tenth wider on both sides and S2's PMOS narrowed from 14 um to 9 um left ss_cold at +10.7 fC but the others at +31 fC to +49 fC, with the falling step at ff_hot at 59.3%. The N input back at the output units' width moved ss_cold to -32.1 fC and its falling step to 113.1%. Fix: an N input unit of 5.25 um, between the two. Note that the kit's NMOS models change bin at W = 5.05 um, so these small width steps do not scale the gain in proportion. All figures here are from `signoff sim` of `boost`.
+
+**Idle supply and VCM (open).** The always-on mirrors carry eight idle units a side, 43 uA at tt, so the booster draws 68.9 uA at tt (`signoff sim` of `boost`). Reaching 40 uA needs either a lower idle current in M1 and M3, which lengthens the tail and slows the mirror's input pole, or switched mirrors whose enable and disable transients are solved another way. VCM carries the difference of the P and N idle output currents while the outputs are off, which is the P mirror's gain error times 43 uA (about 1 uA at tt and 3 uA at ss_cold). A node that the booster holds itself would need a buffer that sinks and sources that difference at VOUT's level, and a passive dump of two diodes fell to 0.61 V at ss_cold, so VCM was kept.
 
 ## Layout
 
@@ -132,4 +140,4 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
 
-**Rising step's charge of 117.3% at ss_hot on the drawn booster (open).** In the CI run of commit ebbba50 `booster_charge_up` gives 117.3% at ss_hot on the extracted booster, against 108.5% on the schematic with wire loads. The coupling of node a into the mirror gates that moves the idle charge moves the step's charge too. This row was met on the schematic, so the run fails on it until the layout is mended.
+**Rising step's charge of 117.3% at ss_hot on the drawn booster.** In the CI run of commit ebbba50 `booster_charge_up` gives 117.3% at ss_hot on the extracted booster, against 108.5% on the schematic with wire loads. The coupling of node a into the mirror gates that moves the idle charge moves the step's charge too. Fix: the mirror and timeout changes under "Booster" (starved P mirror, step charge and zero-input charge). `signoff sim` of `boost` on the drawn booster now gives 97.1% at ss_hot.
