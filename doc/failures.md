@@ -102,7 +102,7 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **The detector's trip point against the boost's tail (open).** The mirrors' difference decays slowly after the peak (a time constant of about 3 ns at tt and 5 ns at ff_hot), so a trip at a fixed difference is either late or ends the boost early. With 2 uA a unit the flags clear at about 11 ns at tt against a 12.9 ns timeout. With 4 uA the falling step at ff_hot peaks barely above the trip, and the no-starvation window (2.6 ns after S3 at ff_hot) ended both steps' boosts at 4 ns with 26% and 21% of the charge. A longer window (C 4.25 um a side) let the flags set, but raised the idle charge to +31 fC at ff_hot and -37 fC at ss_cold and still delivered only 54% and 41%. Ratio legs (two units against three, no current of their own) tripped at 12.4 ns at tt and missed the rising step at ff_hot. A flag read at a threshold near the leg's quiet level set early, but cleared late and set falsely at idle at ff_hot. All of these were scratch runs of `boost`.
 
-**P mirror starved at ff_hot.** On the drawn booster the rising step delivered 57.7% at ff_hot (`signoff sim` of `boost`). A scratch copy of that run with the mirror currents saved showed M1 raising its current by 10 uA within 2 ns, while the P input unit took only 1.4 uA more, so gp held about 12 fC (100 fC at the outputs) when the timeout ended the boost. The input cascode MPCI set the limit. plevel sat 0.70 V below VDD, MPCI needed 0.57 V of it at idle, and the input unit was left with 0.12 V, which shrank further as the cascode's gate voltage rose with the current. A DC sweep of the P mirror alone gave a largest input current of 16.9 uA at ff_hot, 30.9 uA at ss_hot, 36.6 uA at tt and 60.5 uA at ss_cold. Fix: mirror units at L = 0.5 um, whose higher gate voltage leaves room for both devices, short and wide cascodes (7/0.5 um at the input, 6/0.5 um at the outputs) and a 2/0.5 um level cascode. The same sweep now reaches about 50 uA at ff_hot and 56 uA to 75 uA at the other corners, and the P input follows M1 within a few fC. These changes move two figures the wrong way. The booster grows from 64.8 um to 77.8 um in width, and `tau_ratio` rises from 1.27 to 1.31 at ss_hot.
+**P mirror starved at ff_hot.** On the drawn booster the rising step delivered 57.7% at ff_hot (`signoff sim` of `boost`). A scratch copy of that run with the mirror currents saved showed M1 raising its current by 10 uA within 2 ns, while the P input unit took only 1.4 uA more, so gp held about 12 fC (100 fC at the outputs) when the timeout ended the boost. The input cascode MPCI set the limit. plevel sat 0.70 V below VDD, MPCI needed 0.57 V of it at idle, and the input unit was left with 0.12 V, which shrank further as the cascode's gate voltage rose with the current. A DC sweep of the P mirror alone gave a largest input current of 16.9 uA at ff_hot, 30.9 uA at ss_hot, 36.6 uA at tt and 60.5 uA at ss_cold. Fix: mirror units at L = 0.5 um, whose higher gate voltage leaves room for both devices, short and wide cascodes (7/0.5 um at the input, 6/0.5 um at the outputs) and a 2/0.5 um level cascode. The same sweep now reaches about 50 uA at ff_hot and 56 uA to 75 uA at the other corners, and the P input follows M1 within a few fC. These changes move three figures the wrong way. The booster grows from 64.8 um to 77.8 um in width. `tau_ratio` rises from 1.16 to 1.27 at ss_cold and from 1.27 to 1.31 at ss_hot. The saturation margin at ss_cold falls from 123 mV to 52 mV, because the longer P units sit at a higher gate voltage and lower gp, which is M1's drain.
 
 **Long cascodes too far from their taps.** The first widening used cascodes of 12/1 um and 14.1/1 um in three fingers and 32 um steering switches, and Magic found p-diffusion more than 15 um from an n-tap in the cascode and steering rows (LU.3). Fix: the short two-finger cascodes above and steering switches of 16/0.35 um and 8/0.35 um, which the DC sweep rates the same.
 
