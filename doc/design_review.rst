@@ -146,21 +146,21 @@ each row and what it gives now.
        250 fC, and its detector never tripped.
      - A 5 uA idle current in M1 and M3, cascoded mirror inputs, mirrors that conduct while the macro is powered with their outputs steered between VOUT and VCM, detector legs with a current of their own, and a no-starvation window.
      - ``boost`` rows ``booster_idle_charge``, ``booster_charge_up``, ``booster_charge_down`` and
-       ``booster_detector`` at every corner. The rising step's charge is met, 66.3% to 105.8% of the corner's C1 times the step, in ``signoff sim`` of ``boost`` on the extracted booster at commit 2f6645b. Open: the idle charge is -39.5 fC and the falling step 121.1% at ss_cold, where the P mirror's gain is low, and the detector never trips before the timeout, as signoff/pending lists.
+       ``booster_detector`` at every corner. In ``signoff sim`` of ``boost`` on the extracted booster at commit 1470964 the idle charge is -9.7 fC to +21.8 fC and the steps' charges 70.5% to 101.5% of the corner's C1 times the step, all met. Open: the detector never trips before the timeout, as signoff/pending lists.
    * - FC-3
      - The booster cost 5.2 ns of settling at ss_cold against a copy whose booster is never armed.
      - FC-2's fixes, and a bench that measures the benefit.
      - ``unboost`` prints both settling times, ``gain_ns`` and ``tau_lin_ns``, row ``booster_benefit``.
-       Met at every corner on the extracted OTA and booster in ``signoff sim`` of ``unboost`` at commit 2f6645b, lowest 2.74 ns at ss_cold.
+       Met at every corner on the extracted OTA and booster in ``signoff sim`` of ``unboost`` at commit 2f6645b, lowest 2.74 ns at ss_cold, before the booster's mirror and timeout rework. The CI run of the reworked booster is recorded in README.
    * - FC-4
      - ``tau_ns`` ran from PHI2 and included S3's delay and the mirror, so it did not check the time constant.
      - ``tau_ns`` is read on the charge amplifier's current from S3's closing with the idle current taken off, and
        compared with ``tau_pred_ns`` at the simulated operating point.
-     - Row ``booster_time_constant`` on ``tau_ratio``, and the planted fault that doubles C2. Met on the extracted booster in ``signoff sim`` of ``boost`` at commit 2f6645b, 0.80 at ss_cold to 1.16 at tt, once the prediction takes C2 at the corner's capacitance. The margin at ss_cold is nil.
+     - Row ``booster_time_constant`` on ``tau_ratio``, and the planted fault that doubles C2. Met on the extracted booster in ``signoff sim`` of ``boost`` at commit 1470964, 0.87 at ss_cold to 1.18 at tt, once the prediction takes C2 at the corner's capacitance.
    * - FC-5
      - M3 sat 70 mV to 186 mV below saturation at tt, ss_hot and ff_hot.
      - The levels of M1 to M4 and the feed set so that all five are saturated at every corner.
-     - Row ``booster_saturation`` on ``sat_min_mv`` at every corner. Met, lowest 43.9 mV at ff_hot in ``signoff sim`` of ``boost`` on the extracted booster at commit 2f6645b.
+     - Row ``booster_saturation`` on ``sat_min_mv`` at every corner. Met, lowest 47.0 mV at ff_hot in ``signoff sim`` of ``boost`` on the extracted booster at commit 1470964.
    * - FC-6
      - Noise and the small-step mismatch row were met by less than 1%.
      - FC-1 and FC-2, aiming at 90 uVrms and 70 ns.
@@ -168,7 +168,7 @@ each row and what it gives now.
    * - FC-7
      - The crossings of the specification's ranges were never run.
      - ``make crossings``, outside CI.
-     - The section on crossings in its own document. Run again on the revised design, with the extracted OTA and booster.
+     - The section on crossings in its own document. Run again at commit 2f6645b with the extracted OTA and booster, before the booster's mirror and timeout rework.
    * - FC-8
      - VOUT ran from 1.22 V to 1.83 V in 2.2 us of power-down at ff_hot, through the leakage of the low-Vt PMOS on
        VOUT.
@@ -194,7 +194,7 @@ each row and what it gives now.
    * - FR-4
      - The booster can save at most about half a linear-settling time constant.
      - The aim is 0.4 of that time constant, the row at least zero.
-     - ``unboost`` prints ``tau_lin_ns`` beside ``gain_ns``. ``gain_ns`` is 0.96, 0.45, 0.80 and 0.72 of ``tau_lin_ns`` at tt, ss_cold, ss_hot and ff_hot on the extracted OTA and booster in ``signoff sim`` of ``unboost`` at commit 2f6645b.
+     - ``unboost`` prints ``tau_lin_ns`` beside ``gain_ns``. ``gain_ns`` is 0.96, 0.45, 0.80 and 0.72 of ``tau_lin_ns`` at tt, ss_cold, ss_hot and ff_hot on the extracted OTA and booster in ``signoff sim`` of ``unboost`` at commit 2f6645b, before the booster's mirror and timeout rework.
    * - FR-5
      - A ratio against equation (3) cannot fail, even with C2 doubled.
      - ``tau_pred_ns`` from the weak-inversion solution at the simulated operating point, equation (3) printed as

@@ -54,7 +54,20 @@ The `top` figures of the same run, with the idle drift per cycle that the settli
 | ss_hot | 49.8 ns | 47.1 ns | 1.5 mV | 0.4 mV |
 | ff_hot | 35.0 ns | 27.9 ns | -5.3 mV | -1.3 mV |
 
-In power-down, `pd` gives a droop of 0.19 mV/us at tt, 1.22 mV/us at ss_cold, 0.07 mV/us at ss_hot and -1.07 mV/us at ff_hot, against an aim of 5 mV/us (`signoff sim` of `pd` at commit 63afc63, extracted OTA and booster). The booster pays at every corner. `unboost` gives `gain_ns` of 4.82 ns at tt, 2.74 ns at ss_cold, 5.65 ns at ss_hot and 3.25 ns at ff_hot, that is 0.96, 0.45, 0.80 and 0.72 of `tau_lin_ns`, against an aim of 0.4 (`signoff sim` of `unboost` at commit 2f6645b). `boost` sets each step's charge against the corner's own C1 times the input step, because the MIM capacitance moves by about 13% with the corner's cap setting and C2 moves with it. The booster's rows `booster_idle_charge`, `booster_charge_down` and `booster_detector` and the rows still without a bench stand in `signoff/pending` with their figures.
+Since that run the booster's P mirror, steering switches and timeout were reworked, and `boost` now sets each step's charge against the corner's own C1 times the input step, because the MIM capacitance moves by about 13% with the corner's cap setting and C2 moves with it. `signoff sim` of `boost` on the extracted booster at commit 1470964 gives the figures below, and every booster row but `booster_detector` is met at every corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| `q_idle_fc` | +11.0 fC | -9.7 fC | +21.8 fC | +21.2 fC |
+| `charge_up_pct` | 93.4% | 82.4% | 86.1% | 101.5% |
+| `charge_down_pct` | 89.7% | 89.8% | 70.5% | 87.5% |
+| `tau_ratio` | 1.18 | 0.87 | 1.16 | 1.11 |
+| `sat_min_mv` | 105.4 mV | 51.7 mV | 111.7 mV | 47.0 mV |
+| `timeout_ns` | 11.6 ns | 13.5 ns | 12.8 ns | 12.8 ns |
+| `iq_ua` | 68.9 uA | 53.5 uA | 63.3 uA | 79.3 uA |
+| `done_tripped` | 0 | 0 | 0 | 0 |
+
+With the rework `top` settles in 35.4 ns at tt and 51.4 ns at ss_hot (`signoff sim` of `top` at commit 1470964). In power-down, `pd` gives a droop of 0.19 mV/us at tt and 1.22 mV/us at ss_cold before the rework (commit 63afc63) and 0.19 mV/us at ss_hot and -0.96 mV/us at ff_hot after it (commit 1470964), against an aim of 5 mV/us. The booster pays at every corner. Before the rework `unboost` gave `gain_ns` of 4.82 ns at tt, 2.74 ns at ss_cold, 5.65 ns at ss_hot and 3.25 ns at ff_hot, that is 0.96, 0.45, 0.80 and 0.72 of `tau_lin_ns`, against an aim of 0.4 (`signoff sim` of `unboost` at commit 2f6645b). `booster_detector` and the rows still without a bench stand in `signoff/pending` with their figures.
 
 ## Ports
 
@@ -71,7 +84,7 @@ In power-down, `pd` gives a droop of 0.19 mV/us at tt, 1.22 mV/us at ss_cold, 0.
 
 ## Operation
 
-In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The mirrors conduct while the macro is powered, and their outputs are steered to VCM while the booster is idle, so that no switching transient reaches VOUT. The booster is armed at phi2's rising edge and steers its outputs back to VCM once the detector has seen a starved mirror and both conduct again, or at a timeout biased from IBIAS, about 13 ns at tt. The OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
+In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The mirrors conduct while the macro is powered, and their outputs are steered to VCM while the booster is idle, so that no switching transient reaches VOUT. The booster is armed at phi2's rising edge and steers its outputs back to VCM once the detector has seen a starved mirror and both conduct again, or at a timeout from a ramp of IBIAS's current on an NMOS gate capacitor, 11.6 ns at tt and 13.5 ns at ss_cold. The OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
 
 While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's gated clock starts, RST holds CI shorted so that the OTA sits in unity gain at VCM, and a count runs. RST falls one period before READY rises, 1.4 us to 1.6 us after PD falls. The integration phase is held off until READY, so the output is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls within a nanosecond, without waiting for a clock.
 
@@ -91,7 +104,7 @@ The OTA is also drawn, by the Magic script `layout/ota.tcl`, which places the ki
 
 ![Layout of the OTA](doc/ota_layout.png)
 
-The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The mirror gates take their band's top track above a supply track, and the spines of the mirror gates and of the charge amplifier's bias run outside the block, clear of the S3, window and enable lines, because each femtofarad from a line that swings once in a boost returns about 14 fC on VOUT. The block is 77.8 um by 210.9 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
+The booster is drawn by `layout/booster.tcl` in the same manner, in bands of rows that each share one channel of metal2 tracks, one track a net, joined between bands by metal4 spines. M1 and M2 sit in three p-wells of one deep n-well, M1's pockets at the ends and M2's in the middle with dummies outside, and M3 and M4 in n-well islands in the same order. The P and N mirrors are common-centroid rows with the input unit in the middle and dummies at the ends, and every logic gate is an NMOS under its PMOS in one slot. C2 is one 250 fF unit of C1. The mirror gates take their band's top track above a supply track, and the spines of the mirror gates and of the charge amplifier's bias run outside the block, clear of the S3, window and enable lines, because each femtofarad from a line that swings once in a boost returns about 14 fC on VOUT. The block is 77.8 um by 210.3 um, over its budget of 60 um by 50 um. Its layout matches the sheet, and every row that uses the booster runs on its extracted netlist. `signoff/booster.toml` holds the drawn booster to the zero-input charge row on its own.
 
 ![Layout of the booster](doc/booster_layout.png)
 

@@ -24,7 +24,7 @@ Each row of `signoff/bhima.toml` that holds at every corner is judged at the cro
 
 ## Results of the revised design
 
-Every figure below comes from one run of `make crossings` at commit 2f6645b, with the extracted OTA and booster (that is, `signoff sim` of each bench at each crossing). The run took 25 minutes. `boost` sets each step's charge against the crossing's own C1 times the input step.
+Every figure below comes from one run of `make crossings` at commit 2f6645b, before the booster's mirror and timeout rework, with the extracted OTA and booster (that is, `signoff sim` of each bench at each crossing). The run took 25 minutes. `boost` sets each step's charge against the crossing's own C1 times the input step.
 
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_cold_high_supply |
 |---|---|---|---|

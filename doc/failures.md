@@ -142,4 +142,4 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Step charges set against the nominal C1.** `boost` divided each step's charge by 250 fC, C1 times the input step at nominal capacitance, and the time constant's prediction took C2 as 250 fF. The MIM capacitance follows the corner's cap setting, and one unit is 282.0 fF at ss_cold and ss_hot and 217.5 fF at ff_hot against 248.6 fF at tt. C1 and C2 move together, so the booster's share of the step was read 13% high at the slow corners and 12% low at ff_hot, and the prediction 13% short or long. In the CI run of commit ebbba50 this gave `booster_charge_up` 117.3% at ss_hot, and after the layout's coupling was mended, 119.4% at ss_hot and 57.7% at ff_hot. Fix: the bench ramps one probe unit apart from the circuit and sets the charges and the prediction against the corner's own C1 and C2. `signoff sim` of `boost` on commit 2f6645b gives the rising step 102.6% at tt, 85.4% at ss_cold, 105.8% at ss_hot and 66.3% at ff_hot, and `tau_ratio` 1.16, 0.80, 1.13 and 0.90.
 
-**Rising step's time constant against its prediction at ss_cold.** `tau_ratio` is 0.80 at ss_cold, on the row's edge, because the rising step's time constant (3.07 ns) is 21% shorter than the falling step's (3.90 ns) there, and the figure takes the step farther from its prediction.
+**Booster figures read against the nominal C1 during the mirror rework.** The mirror and timeout rework above was measured while `boost` still set each step's charge against 250 fC and the prediction against a 250 fF C2, so its percentages and `tau_ratio` figures are those of the nominal reading. On the corrected bench, `signoff sim` of `boost` at commit 1470964 gives the rising step 93.4% at tt, 82.4% at ss_cold, 86.1% at ss_hot and 101.5% at ff_hot, the falling step 89.7%, 89.8%, 70.5% and 87.5%, and `tau_ratio` 1.18, 0.87, 1.16 and 1.11. The rework moves `top` the wrong way, because the booster now delivers less at tt and ss_hot. `signoff sim` of `top` at commit 1470964 settles in 35.4 ns at tt and 51.4 ns at ss_hot, against 34.4 ns and 49.6 ns before it.
