@@ -2,7 +2,7 @@
 
 bhima-boost is a power-gated switched-capacitor integrator hard macro for SKY130. It is the first integrator of a duty-cycled sensor readout that sleeps between bursts, and it settles a 0.5 V output step to 0.1% within 60 ns. A modest folded-cascode OTA does the fine settling, while an open-loop slew booster, after Stevens and Miller ("A High-Slew Integrator for Switched-Capacitor Circuits", IEEE JSSC 1994, sections II and III), samples the input on a small copy of the input capacitor and pushes about the charge that the step needs straight onto the output. A SystemVerilog sequencer holds the integrator in reset after power-down and raises READY after a fixed count of clocks.
 
-The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. Every figure below comes from the schematic, with estimated wire loads and junction areas on every device. The OTA and the booster are also drawn and extracted, as described under Blocks.
+The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. The OTA and the booster are drawn, and every row that uses them runs on their extracted layouts. The other blocks are schematics with estimated wire loads and junction areas on every device.
 
 ## Block diagram
 
@@ -27,34 +27,50 @@ The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. Ever
 
 ## Results
 
-Each figure is the worst over the corners that its row names, from the CI run of commit ebbba50 (`signoff run signoff/bhima.toml` on a clean clone). The OTA and the booster are the extracted layouts, capacitance only, and the other blocks are schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold.
+Every figure in this section comes from the CI run of commit 5846c7b (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`). Each is the worst over the corners that its row names. The source column names the blocks that are extracted layouts, capacitance only. The other blocks are schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold. `signoff/ota.toml` gives the drawn OTA's gain as 71.6 dB at ss_hot, and `signoff/booster.toml` the drawn booster's zero-input charge as +21.6 fC at ff_hot, both met. The planted fault that draws C2 as two units is caught by `booster_time_constant`, and the one that wires an OTA source unit to the wrong folding node by LVS.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| `main_typical`, 0.1% settling of a 0.5 V step, whole macro | at most 60 ns | 34.5 ns | tt | met |
-| `settle`, the same at every corner | at most 60 ns | 49.8 ns | ss_hot | met |
-| `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 52.4 ns | ss_cold, 30 seeds | met |
-| `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 71.7 ns | ss_cold, 30 seeds | met |
-| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | met |
-| `ota_phase_margin`, phi2 network | at least 60 deg | 81.6 deg | ff_hot | met |
-| `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 51.9 deg | ff_hot | met |
-| `ota_aux_stability`, the auxiliary loops | at least 45 deg | 50.3 deg | ff_hot | met |
-| `noise`, input-referred with kT/C, estimate from .noise | at most 100 uVrms | 97.4 uVrms | tt, 85 C | met |
-| `supply_current`, averaged over a clock period | at most 500 uA | 415.7 uA | ff_hot | met |
-| `powerdown_current`, every supply and bias pin | at most 2 uA | 0.49 uA | ff_hot | met |
-| `powerdown_hold_low` and `powerdown_hold_high`, VOUT over 2 us of PD | 0.55 V to 1.25 V | 0.631 V and 1.154 V | ss_cold, ff_hot | met |
-| `booster_share` (stretch), booster charge over C1 times the input step | at least 70% | 93.2% | tt | met |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| `main_typical`, 0.1% settling of a 0.5 V step, whole macro | at most 60 ns | 35.4 ns | tt | extracted OTA and booster | met |
+| `settle`, the same at every corner | at most 60 ns | 51.4 ns | ss_hot | extracted OTA and booster | met |
+| `settle_fast` (stretch), settling at tt | at most 40 ns | 35.4 ns | tt | extracted OTA and booster | met |
+| `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 51.0 ns | ss_cold, 30 seeds | extracted OTA and booster | met |
+| `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 70.9 ns | ss_cold, 30 seeds | extracted OTA and booster | met |
+| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | extracted OTA | met |
+| `ota_phase_margin`, phi2 network | at least 60 deg | 81.5 deg | ff_hot | extracted OTA | met |
+| `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 51.6 deg | ff_hot | extracted OTA | met |
+| `ota_aux_stability`, the auxiliary loops | at least 45 deg | 50.3 deg | ff_hot | extracted OTA | met |
+| `noise`, input-referred with kT/C, estimate from .noise | at most 100 uVrms | 97.7 uVrms | tt, 85 C | extracted OTA | met |
+| `supply_current`, averaged over a clock period | at most 500 uA | 381.2 uA | tt | extracted OTA and booster | met |
+| `powerdown_current`, every supply and bias pin | at most 2 uA | 0.50 uA | ff_hot | extracted OTA and booster | met |
+| `powerdown_hold_low` and `powerdown_hold_high`, VOUT over 2 us of PD | 0.55 V to 1.25 V | 0.630 V and 1.170 V | ss_cold, ss_hot | extracted OTA and booster | met |
+| `wake`, PD falling to READY | at most 2000 ns | 1461.0 ns | ss_cold | extracted OTA and booster | met |
+| `wake_settled`, first step after READY | at most 60 ns | 47.8 ns | ss_hot | extracted OTA and booster | met |
+| `ready_at_reset_level`, VOUT against VCM at READY | at most 10 mV | 0.89 mV | tt | extracted OTA and booster | met |
+| `bias_start`, bias settled after PD falls | at most 300 ns | 239.5 ns | ss_hot | extracted OTA and booster | met |
+| `booster_release`, booster off after PHI2 rises | at most 40 ns | 14.7 ns | ss_cold | extracted OTA and booster | met |
+| `booster_release_mismatch`, the same over 30 seeds | at most 40 ns | 16.9 ns | ss_cold, seed 11 | extracted OTA and booster | met |
+| `booster_benefit`, `gain_ns` of `unboost` | at least 0 ns | 2.52 ns | ss_cold | extracted OTA and booster | met |
+| `booster_share` (stretch), booster charge over C1 times the input step | at least 70% | 89.7% | tt | extracted booster | met |
+| `booster_idle_charge`, zero-input charge | -25 fC to 25 fC | +21.8 fC | ss_hot | extracted booster | met |
+| `booster_charge_up`, rising step's charge | 60% to 110% | 101.5% | ff_hot | extracted booster | met |
+| `booster_charge_down`, falling step's charge | 60% to 110% | 70.5% | ss_hot | extracted booster | met |
+| `booster_saturation`, lowest margin of M1 to M4 and the feed | at least 0 mV | 47.0 mV | ff_hot | extracted booster | met |
+| `booster_time_constant`, `tau_ratio` | 0.8 to 1.25 | 0.87 | ss_cold | extracted booster | met |
+| `booster_detector`, detector ends the 0.5 V step's boost | 1 | 0 | every corner | extracted booster | missed, pending |
 
-The `top` figures of the same run, with the idle drift per cycle that the settling guard takes off and the input-referred offset that it implies (the drift over the gain of 4):
+The rows of the model, the sequencer's benches and the flow have no bench yet and stand in `signoff/pending`, with `booster_detector`.
 
-| Corner | `settle_rise_ns` | `settle_fall_ns` | `drift_mv` | Offset |
-|---|---|---|---|---|
-| tt | 34.5 ns | 26.8 ns | -7.2 mV | -1.8 mV |
-| ss_cold | 44.7 ns | 40.1 ns | -8.2 mV | -2.0 mV |
-| ss_hot | 49.8 ns | 47.1 ns | 1.5 mV | 0.4 mV |
-| ff_hot | 35.0 ns | 27.9 ns | -5.3 mV | -1.3 mV |
+`top` at each corner, with the idle drift per cycle that the settling guard takes off and the input-referred offset that it implies (the drift over the gain of 4), and the booster's benefit from `unboost`:
 
-Since that run the booster's P mirror, steering switches and timeout were reworked, and `boost` now sets each step's charge against the corner's own C1 times the input step, because the MIM capacitance moves by about 13% with the corner's cap setting and C2 moves with it. `signoff sim` of `boost` on the extracted booster at commit 1470964 gives the figures below, and every booster row but `booster_detector` is met at every corner.
+| Corner | `settle_rise_ns` | `settle_fall_ns` | `drift_mv` | Offset | Unboosted | `gain_ns` | Share of `tau_lin_ns` |
+|---|---|---|---|---|---|---|---|
+| tt | 35.4 ns | 29.0 ns | -7.0 mV | -1.8 mV | 39.2 ns | 3.66 ns | 0.72 |
+| ss_cold | 45.1 ns | 42.1 ns | -8.9 mV | -2.2 mV | 47.6 ns | 2.52 ns | 0.42 |
+| ss_hot | 51.4 ns | 48.1 ns | 1.6 mV | 0.4 mV | 55.0 ns | 3.62 ns | 0.51 |
+| ff_hot | 34.3 ns | 28.1 ns | -4.5 mV | -1.1 mV | 38.2 ns | 3.92 ns | 0.83 |
+
+The booster pays at every corner, above the aim of 0.4 of `tau_lin_ns`. `boost` sets each step's charge against the corner's own C1 times the input step, because the MIM capacitance moves by about 13% with the corner's cap setting and C2 moves with it. Its figures at each corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -67,7 +83,7 @@ Since that run the booster's P mirror, steering switches and timeout were rework
 | `iq_ua` | 68.9 uA | 53.5 uA | 63.3 uA | 79.3 uA |
 | `done_tripped` | 0 | 0 | 0 | 0 |
 
-With the rework `top` settles in 35.4 ns at tt and 51.4 ns at ss_hot (`signoff sim` of `top` at commit 1470964). In power-down, `pd` gives a droop of 0.19 mV/us at tt and 1.22 mV/us at ss_cold before the rework (commit 63afc63) and 0.19 mV/us at ss_hot and -0.96 mV/us at ff_hot after it (commit 1470964), against an aim of 5 mV/us. The booster pays at every corner. Before the rework `unboost` gave `gain_ns` of 4.82 ns at tt, 2.74 ns at ss_cold, 5.65 ns at ss_hot and 3.25 ns at ff_hot, that is 0.96, 0.45, 0.80 and 0.72 of `tau_lin_ns`, against an aim of 0.4 (`signoff sim` of `unboost` at commit 2f6645b). `booster_detector` and the rows still without a bench stand in `signoff/pending` with their figures.
+In power-down, `pd` gives a droop of 0.31 mV/us at tt, 1.40 mV/us at ss_cold, 0.19 mV/us at ss_hot and -0.96 mV/us at ff_hot, against an aim of 5 mV/us.
 
 ## Ports
 
@@ -125,17 +141,18 @@ The project needs the machine's `signoff` command, the project's sign-off tool, 
 
 ## Run times
 
-These times were measured on this machine (8 cores), with one ngspice thread a run, on the schematic.
+The CI run of commit 5846c7b took 48.5 minutes on this machine (8 cores, one ngspice thread a run), with 327 minutes of CPU.
 
-| Run | Wall time |
+| Part | Wall time |
 |---|---|
-| One `top` corner, about 3.2 us at reltol 1e-4, the four corners run side by side with `signoff sim` | 180 s to 195 s |
-| One `mc` sample at ss_cold, about 1.6 us at reltol 1e-5 | 53 s |
-| The same sample at reltol 1e-6 | 66 s |
-| The whole `signoff run signoff/bhima.toml`, 30 `mc` samples included | 6 min 11 s (39 min of CPU) |
+| `make build`, sheets, sequencer and both layouts | 11 s |
+| `signoff run signoff/bhima.toml`, every bench at every corner and the planted fault | 2747 s, of which the rows took 2563 s and the fault 183 s |
+| `signoff run signoff/booster.toml` | 67 s |
+| `signoff run signoff/ota.toml` | 79 s |
+| Unit tests | 5 s |
 
-The two `mc` times are for two seeds run side by side. At reltol 1e-5 and 1e-6 the same two seeds gave `large_ns` of 49.749 ns and 51.578 ns against 49.762 ns and 51.589 ns, and `small_ns` of 67.669 ns and 70.374 ns against 67.683 ns and 70.386 ns. They agree within 0.014 ns, so reltol 1e-5 resolves the 20 uV band of the small step.
+`unboost` is the longest bench, at about half an hour with its four corners side by side. The 30 `mc` samples run at reltol 1e-5, which resolves the 20 uV band of the small step: two seeds at reltol 1e-5 and 1e-6 agreed within 0.014 ns.
 
 ## Open items
 
-`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the planted circuit and logic faults, a DONE detector that trips, and the runs at the crossings of the specification's ranges. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.
+`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the planted faults of the model and the sequencer, a DONE detector that trips, a booster within its area budget, and the runs at the crossings of the specification's ranges on the reworked booster. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.
