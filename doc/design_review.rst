@@ -168,7 +168,7 @@ each row and what it gives now.
    * - FC-7
      - The crossings of the specification's ranges were never run.
      - ``make crossings``, outside CI.
-     - The section on crossings in its own document. Run again at commit 2f6645b with the extracted OTA and booster, before the booster's mirror and timeout rework.
+     - The section on crossings in its own document. Run again at commit 5db8d1a with the extracted OTA and booster.
    * - FC-8
      - VOUT ran from 1.22 V to 1.83 V in 2.2 us of power-down at ff_hot, through the leakage of the low-Vt PMOS on
        VOUT.

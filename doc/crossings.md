@@ -20,11 +20,11 @@ The passives go against the transistors at every crossing, since the kit lets R 
 | `booster` with `clkdrv` and `scnet` | `boost` | The booster's charge, idle charge, timeout and saturation margins |
 | `seq` with the whole macro | `top` | Wake-up, READY at the reset level, and settling through the step sequence |
 
-Each row of `signoff/bhima.toml` that holds at every corner is judged at the crossings too. The target runs two corners at a time and takes about 25 minutes on this machine.
+Each row of `signoff/bhima.toml` that holds at every corner is judged at the crossings too. The target runs two corners at a time and takes about 24 minutes on this machine.
 
 ## Results of the revised design
 
-Every figure below comes from one run of `make crossings` at commit 2f6645b, before the booster's mirror and timeout rework, with the extracted OTA and booster (that is, `signoff sim` of each bench at each crossing). The run took 25 minutes. `boost` sets each step's charge against the crossing's own C1 times the input step.
+Every figure below comes from one run of `make crossings` at commit 5db8d1a, after the booster's mirror and timeout rework, with the extracted OTA and booster (that is, `signoff sim` of each bench at each crossing). The run took 24 minutes. `boost` sets each step's charge against the crossing's own C1 times the input step.
 
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_cold_high_supply |
 |---|---|---|---|
@@ -32,29 +32,29 @@ Every figure below comes from one run of `make crossings` at commit 2f6645b, bef
 | `ota_dc` `gain_low_db`, at 0.55 V | 94.1 dB | 80.6 dB | 88.0 dB |
 | `ota_dc` `aux_p_sat_mv` | 141.6 mV | 66.0 mV | 110.1 mV |
 | `ota_dc` `aux_n_sat_mv` | 259.0 mV | 13.7 mV | 171.4 mV |
-| `boost` `q_idle_fc` | -36.8 fC | 4.6 fC | -17.6 fC |
-| `boost` `q_small_fc` | -28.5 fC | 10.7 fC | -7.1 fC |
-| `boost` `charge_up_pct` | 86.6% | 68.4% | 95.5% |
-| `boost` `charge_down_pct` | 119.4% | 79.7% | 112.8% |
+| `boost` `q_idle_fc` | -9.9 fC | 30.5 fC | -1.8 fC |
+| `boost` `q_small_fc` | -2.1 fC | 37.5 fC | 7.5 fC |
+| `boost` `charge_up_pct` | 87.0% | 90.3% | 90.4% |
+| `boost` `charge_down_pct` | 97.5% | 71.5% | 99.5% |
 | `boost` `done_tripped` | 0 | 0 | 0 |
-| `boost` `timeout_ns` | 14.0 ns | 13.5 ns | 14.0 ns |
-| `boost` `sat_min_mv` | 123.0 mV | 43.1 mV | 101.1 mV |
-| `boost` `tau_ratio` | 0.79 | 0.86 | 1.16 |
-| `boost` `iq_ua` | 54.4 uA | 74.8 uA | 78.3 uA |
-| `top` `settle_ns` | 37.8 ns | 47.3 ns | 29.0 ns |
-| `top` `settle_rise_ns` | 37.8 ns | 47.3 ns | 29.0 ns |
-| `top` `settle_fall_ns` | 34.5 ns | 40.3 ns | 19.2 ns |
-| `top` `drift_mv` | -11.0 mV | 8.1 mV | -18.6 mV |
-| `top` `first_settle_ns` | 33.8 ns | 39.7 ns | 24.6 ns |
+| `boost` `timeout_ns` | 13.5 ns | 11.3 ns | 10.9 ns |
+| `boost` `sat_min_mv` | 51.7 mV | 46.0 mV | 102.8 mV |
+| `boost` `tau_ratio` | 1.27 | 0.89 | 1.16 |
+| `boost` `iq_ua` | 53.5 uA | 70.7 uA | 74.4 uA |
+| `top` `settle_ns` | 38.4 ns | 47.6 ns | 30.1 ns |
+| `top` `settle_rise_ns` | 38.4 ns | 47.6 ns | 30.1 ns |
+| `top` `settle_fall_ns` | 34.4 ns | 40.8 ns | 20.8 ns |
+| `top` `drift_mv` | -11.7 mV | 9.2 mV | -18.3 mV |
+| `top` `first_settle_ns` | 32.1 ns | 40.1 ns | 29.9 ns |
 | `top` `wake_ns` | 1461.0 ns | 1460.6 ns | 1460.4 ns |
 | `top` `ready_offset_mv` | 1.1 mV | 1.8 mV | 1.2 mV |
-| `top` `en_off_ns` | 15.1 ns | 14.3 ns | 13.9 ns |
-| `top` `iavg_ua` | 340.2 uA | 384.9 uA | 407.6 uA |
+| `top` `en_off_ns` | 14.7 ns | 12.1 ns | 11.5 ns |
+| `top` `iavg_ua` | 339.1 uA | 380.1 uA | 401.8 uA |
 
-The whole macro settles within 47.3 ns at every crossing, and every row of `top` that holds at every corner holds here. The rising step to 1.25 V at `ff_hot_low_supply`, which the first cut fell 5.7% short of, settles.
+The whole macro settles within 47.6 ns at every crossing, and every row of `top` that holds at every corner holds here. The rising step to 1.25 V at `ff_hot_low_supply`, which the first cut fell 5.7% short of, settles.
 
 ## Failures at the crossings
 
 The OTA gives 65.6 dB at `ff_hot_low_supply`, 0.4 dB under its 66 dB row, at 1.25 V. There the NMOS cascode's auxiliary amplifier keeps only 13.7 mV of saturation margin, against 61 mV at ff_hot, because the low supply and the high temperature squeeze its output range.
 
-The booster misses the same rows at the crossings as at the locked corners. Its zero-input charge is -36.8 fC and the falling step's charge 119.4% at `ss_cold_low_passives`, where the P mirror's gain is low, and the falling step's charge is 112.8% at `ff_cold_high_supply`. The detector never ends a boost before the timeout. `tau_ratio` is 0.79 at `ss_cold_low_passives`, just under its 0.8 row, for the rising step's short time constant that leaves it on the row's edge at ss_cold. The rising step's charge is met at every crossing, but at 68.4% at `ff_hot_low_supply` it misses the locked stretch row of 70%. Each of these has the causes that the booster's failures at the locked corners record.
+The booster's step charges are met at every crossing. Its zero-input charge is +30.5 fC at `ff_hot_low_supply`, where the P mirror's gain runs high as at the hot corners, and `tau_ratio` is 1.27 at `ss_cold_low_passives`, where the falling step's time constant runs long. The detector never ends a boost before the timeout, as at the locked corners.
