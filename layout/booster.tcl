@@ -711,6 +711,11 @@ proc free {x net} {
     }
     return 1
 }
+# The spines of the mirror gates and of the charge amplifier's bias run outside all the others, gp right of the
+# block and the rest left of it. The S3, window and enable lines cross the block's height, and a metal4 neighbour
+# that swings at a boost's start moves these nets by tens of millivolts, which the mirrors return eight times over
+# on VOUT.
+set outside [dict create gn -3.0 ngate -4.5 vb -6.0 vp -7.5 gp [expr {round(($block_right + 5.0) / 0.05) * 0.05}]]
 dict for {net bandlist} $channels {
     if {[llength $bandlist] < 2} { continue }
     set sum 0
@@ -720,11 +725,6 @@ dict for {net bandlist} $channels {
     }
     set centre [expr {round($sum / $count / 0.05) * 0.05}]
 
-    # The spines of the mirror gates and of the charge amplifier's bias run outside all the others, gp right of the
-    # block and the rest left of it. The S3, window and enable lines cross the block's height, and a metal4
-    # neighbour that swings at a boost's start moves these nets by tens of millivolts, which the mirrors return
-    # eight times over on VOUT.
-    set outside [dict create gn -3.0 ngate -4.5 vb -6.0 vp -7.5 gp [expr {round(($block_right + 5.0) / 0.05) * 0.05}]]
     set chosen {}
     if {[dict exists $outside $net]} { set chosen [dict get $outside $net] }
     for {set step 0} {$chosen eq "" && $step < 2000} {incr step} {
