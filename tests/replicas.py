@@ -58,9 +58,9 @@ class ReplicaChecks:
 
     def setUp(self):
         self.ports, self.devices = sheet_devices(self.BLOCK)
-        elements, self.control = deck_lines(self.DECK)
+        self.elements, self.control = deck_lines(self.DECK)
         self.replicas, self.copies, self.instance = {}, {}, None
-        for line in elements:
+        for line in self.elements:
             words = line.split()
             name = words[0].lower()
             if name.startswith("xreplica_"):

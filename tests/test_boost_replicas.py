@@ -1,7 +1,7 @@
 import os
 import unittest
 
-from tests.replicas import ROOT, ReplicaChecks, deck_lines, parameters
+from tests.replicas import ROOT, ReplicaChecks, parameters
 
 import booster  # noqa: E402
 
@@ -16,8 +16,7 @@ class ReplicaTest(ReplicaChecks, unittest.TestCase):
         return {key.lower(): key for key in self.devices}.get(name, name)
 
     def test_capacitor_probe_is_one_unit_of_c2(self):
-        elements, _ = deck_lines(self.DECK)
-        probes = [line.split() for line in elements if line.split()[0].lower() == "xunit"]
+        probes = [line.split() for line in self.elements if line.split()[0].lower() == "xunit"]
         self.assertEqual(len(probes), 1, "one probe unit in the deck")
         words = probes[0]
         self.assertEqual(words[3].lower(), "sky130_fd_pr__cap_mim_m3_1")
