@@ -174,7 +174,7 @@ each row and what it gives now.
        VOUT.
      - In power-down the OTA's PMOS cascode is driven fully off through its auxiliary output and its mirror is pulled down, and the booster's outputs reach VOUT only through standard-Vt switches in series with the off mirror switches.
      - ``pd`` prints ``hold_step_mv`` and ``hold_droop_mv``, rows ``powerdown_hold_low`` and
-       ``powerdown_hold_high`` at every corner. Met. In ``signoff sim`` of ``pd`` at commit 63afc63 VOUT stays between 0.631 V and 1.170 V, with the largest droop 2.4 mV over 2 us.
+       ``powerdown_hold_high`` at every corner. Met. In ``signoff sim`` of ``pd`` with the extracted OTA and booster at commit 63afc63 VOUT stays between 0.631 V and 1.170 V, with the largest droop 2.4 mV over 2 us.
    * - FR-1
      - Boosting cannot rescue a cascode out of headroom, and the PMOS cascode's gate must reach about 0.73 V at
        ss_cold.

@@ -106,11 +106,11 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Long cascodes too far from their taps.** The first widening used cascodes of 12/1 um and 14.1/1 um in three fingers and 32 um steering switches, and Magic found p-diffusion more than 15 um from an n-tap in the cascode and steering rows (LU.3). Fix: the short two-finger cascodes above and steering switches of 16/0.35 um and 8/0.35 um, which the DC sweep rates the same.
 
-**Step charge following the corners' capacitors and timeout.** With the P mirror mended, the two steps averaged 99.6% at tt, 113.8% at ss_cold, 94% at ss_hot and 83.6% at ff_hot (`signoff sim` of `boost`). C2 is a MIM unit, about 13% large at the ss corners and 12% small at ff_hot, and the timeout ramp on its MIM capacitor ran from 11.1 ns at ff_hot to 17.5 ns at ss_cold (PHI2 to tout in a scratch deck of clkdrv and bias), while the charge amplifier finishes soonest at ss_cold. Fix: the ramp on a 4/7 um NMOS gate capacitor, whose thinner oxide and lower threshold at ff lengthen the timeout where the MIM shortened it. `timeout_ns` now runs from 11.6 ns at tt to 13.5 ns at ss_cold. `signoff sim` of `top` still settles in 45.1 ns at ss_cold and 34.3 ns at ff_hot, against 44.7 ns and 35.0 ns in the CI run of ebbba50, so ss_cold moves 0.4 ns the wrong way. The P input unit is also a tenth wider than an output unit, so that the booster leaves part of the step to the OTA at the ss corners.
+**Step charge following the corners' capacitors and timeout.** With the P mirror mended, the two steps averaged 99.6% at tt, 113.8% at ss_cold, 94% at ss_hot and 83.6% at ff_hot (`signoff sim` of `boost` on the extracted booster). C2 is a MIM unit, about 13% large at the ss corners and 12% small at ff_hot, and the timeout ramp on its MIM capacitor ran from 11.1 ns at ff_hot to 17.5 ns at ss_cold (PHI2 to tout in a scratch deck of clkdrv and bias), while the charge amplifier finishes soonest at ss_cold. Fix: the ramp on a 4/7 um NMOS gate capacitor, whose thinner oxide and lower threshold at ff lengthen the timeout where the MIM shortened it. `timeout_ns` now runs from 11.6 ns at tt to 13.5 ns at ss_cold. `signoff sim` of `top` with the extracted OTA and booster still settles in 45.1 ns at ss_cold and 34.3 ns at ff_hot, against 44.7 ns and 35.0 ns in the CI run of ebbba50, so ss_cold moves 0.4 ns the wrong way. The P input unit is also a tenth wider than an output unit, so that the booster leaves part of the step to the OTA at the ss corners.
 
-**Zero-input charge from the P mirror's gain at the hot corners.** With equal units, the new P mirror carried 1.045 of its input at ff_hot while the outputs were off, because its output units sat 59 mV higher in drain voltage than the input unit, whose cascode works near triode. The idle charge rose to +31 fC at tt, +45 fC at ss_hot and +48 fC at ff_hot, and the falling step at ff_hot fell to 63.6%. Input units a tenth wider on both sides and S2's PMOS narrowed from 14 um to 9 um left ss_cold at +10.7 fC but the others at +31 fC to +49 fC, with the falling step at ff_hot at 59.3%. The N input back at the output units' width moved ss_cold to -32.1 fC and its falling step to 113.1%. Fix: an N input unit of 5.25 um, between the two. The idle charge is now +11.0 fC at tt, -9.7 fC at ss_cold, +21.8 fC at ss_hot and +21.2 fC at ff_hot, and the drawn booster's own configuration gives the same within 0.4 fC. Note that the kit's NMOS models change bin at W = 5.05 um, so these small width steps do not scale the gain in proportion. All figures here are from `signoff sim` of `boost`.
+**Zero-input charge from the P mirror's gain at the hot corners.** With equal units, the new P mirror carried 1.045 of its input at ff_hot while the outputs were off, because its output units sat 59 mV higher in drain voltage than the input unit, whose cascode works near triode. The idle charge rose to +31 fC at tt, +45 fC at ss_hot and +48 fC at ff_hot, and the falling step at ff_hot fell to 63.6%. Input units a tenth wider on both sides and S2's PMOS narrowed from 14 um to 9 um left ss_cold at +10.7 fC but the others at +31 fC to +49 fC, with the falling step at ff_hot at 59.3%. The N input back at the output units' width moved ss_cold to -32.1 fC and its falling step to 113.1%. Fix: an N input unit of 5.25 um, between the two. The idle charge is now +11.0 fC at tt, -9.7 fC at ss_cold, +21.8 fC at ss_hot and +21.2 fC at ff_hot, and the drawn booster's own configuration gives the same within 0.4 fC. Note that the kit's NMOS models change bin at W = 5.05 um, so these small width steps do not scale the gain in proportion. All figures here are from `signoff sim` of `boost` on the extracted booster.
 
-**Idle supply and VCM (open).** The always-on mirrors carry eight idle units a side, 43 uA at tt, so the booster draws 68.9 uA at tt (`signoff sim` of `boost`). Reaching 40 uA needs either a lower idle current in M1 and M3, which lengthens the tail and slows the mirror's input pole, or switched mirrors whose enable and disable transients are solved another way. VCM carries the difference of the P and N idle output currents while the outputs are off, which is the P mirror's gain error times 43 uA (about 1 uA at tt and 3 uA at ss_cold). A node that the booster holds itself would need a buffer that sinks and sources that difference at VOUT's level, and a passive dump of two diodes fell to 0.61 V at ss_cold, so VCM was kept.
+**Idle supply and VCM (open).** The always-on mirrors carry eight idle units a side, 43 uA at tt, so the booster draws 68.9 uA at tt (`signoff sim` of `boost` on the extracted booster at commit 1470964). Reaching 40 uA needs either a lower idle current in M1 and M3, which lengthens the tail and slows the mirror's input pole, or switched mirrors whose enable and disable transients are solved another way. VCM carries the difference of the P and N idle output currents while the outputs are off, which is the P mirror's gain error times 43 uA (about 1 uA at tt and 3 uA at ss_cold). A node that the booster holds itself would need a buffer that sinks and sources that difference at VOUT's level, and a passive dump of two diodes fell to 0.61 V at ss_cold, so VCM was kept.
 
 ## Layout
 
@@ -140,6 +140,6 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **boost voided on the extracted booster.** The bench read M1 to M4, the feed source and the S2 and S3 switches by device name, and the extracted netlist numbers them afresh, so ngspice stopped on the first probe and no booster row was measured. Fix: each of those devices is read from a probe replica in the testbench, whose terminals are ideal copies of the booster's node voltages, as in `ota_dc`. `tests/test_boost_replicas.py` holds the replicas to the sheet's sizes and nets.
 
-**Step charges set against the nominal C1.** `boost` divided each step's charge by 250 fC, C1 times the input step at nominal capacitance, and the time constant's prediction took C2 as 250 fF. The MIM capacitance follows the corner's cap setting, and one unit is 282.0 fF at ss_cold and ss_hot and 217.5 fF at ff_hot against 248.6 fF at tt. C1 and C2 move together, so the booster's share of the step was read 13% high at the slow corners and 12% low at ff_hot, and the prediction 13% short or long. In the CI run of commit ebbba50 this gave `booster_charge_up` 117.3% at ss_hot, and after the layout's coupling was mended, 119.4% at ss_hot and 57.7% at ff_hot. Fix: the bench ramps one probe unit apart from the circuit and sets the charges and the prediction against the corner's own C1 and C2. `signoff sim` of `boost` on commit 2f6645b gives the rising step 102.6% at tt, 85.4% at ss_cold, 105.8% at ss_hot and 66.3% at ff_hot, and `tau_ratio` 1.16, 0.80, 1.13 and 0.90.
+**Step charges set against the nominal C1.** `boost` divided each step's charge by 250 fC, C1 times the input step at nominal capacitance, and the time constant's prediction took C2 as 250 fF. The MIM capacitance follows the corner's cap setting, and one unit is 282.0 fF at ss_cold and ss_hot and 217.5 fF at ff_hot against 248.6 fF at tt. C1 and C2 move together, so the booster's share of the step was read 13% high at the slow corners and 12% low at ff_hot, and the prediction 13% short or long. In the CI run of commit ebbba50 this gave `booster_charge_up` 117.3% at ss_hot, and after the layout's coupling was mended, 119.4% at ss_hot and 57.7% at ff_hot. Fix: the bench ramps one probe unit apart from the circuit and sets the charges and the prediction against the corner's own C1 and C2. `signoff sim` of `boost` on the extracted booster at commit 2f6645b gives the rising step 102.6% at tt, 85.4% at ss_cold, 105.8% at ss_hot and 66.3% at ff_hot, and `tau_ratio` 1.16, 0.80, 1.13 and 0.90.
 
-**Booster figures read against the nominal C1 during the mirror rework.** The mirror and timeout rework above was measured while `boost` still set each step's charge against 250 fC and the prediction against a 250 fF C2, so its percentages and `tau_ratio` figures are those of the nominal reading. On the corrected bench, `signoff sim` of `boost` at commit 1470964 gives the rising step 93.4% at tt, 82.4% at ss_cold, 86.1% at ss_hot and 101.5% at ff_hot, the falling step 89.7%, 89.8%, 70.5% and 87.5%, and `tau_ratio` 1.18, 0.87, 1.16 and 1.11. The rework moves `top` the wrong way, because the booster now delivers less at tt and ss_hot. `signoff sim` of `top` at commit 1470964 settles in 35.4 ns at tt and 51.4 ns at ss_hot, against 34.4 ns and 49.6 ns before it.
+**Booster figures read against the nominal C1 during the mirror rework.** The mirror and timeout rework above was measured while `boost` still set each step's charge against 250 fC and the prediction against a 250 fF C2, so its percentages and `tau_ratio` figures are those of the nominal reading. On the corrected bench, `signoff sim` of `boost` on the extracted booster at commit 1470964 gives the rising step 93.4% at tt, 82.4% at ss_cold, 86.1% at ss_hot and 101.5% at ff_hot, the falling step 89.7%, 89.8%, 70.5% and 87.5%, and `tau_ratio` 1.18, 0.87, 1.16 and 1.11. The rework moves `top` the wrong way, because the booster now delivers less at tt and ss_hot. `signoff sim` of `top` with the extracted OTA and booster at commit 1470964 settles in 35.4 ns at tt and 51.4 ns at ss_hot, against 34.4 ns and 49.6 ns before it.
