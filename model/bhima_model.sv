@@ -1,0 +1,181 @@
+`timescale 1ns / 1ps
+
+// Timed real-number model of the integrator macro bhima, with the wake-up sequencer's own RTL inside.
+// In phi1 the input is sampled. At phi2's rising edge C1's charge kicks VOUT away from its new final
+// value, the booster injects its share of C1*(VIN - VCM) as a decaying exponential until its outputs
+// turn off, and the OTA drives the effective load with a tanh law that slews at its slew current and
+// settles with its closed-loop time constant. VOUT is stepped every step_s, holds while PD is high,
+// and goes to VCM while RST is high.
+module bhima_model #(
+    // capacitors
+    parameter real c1_f = 1.989e-12,             // C1, eight MIM units
+    parameter real ci_f = 0.497e-12,             // CI, two MIM units
+    parameter real cx_f = 0.25e-12,              // x to ground besides C1: OTA input, switches, wiring
+    parameter real cload_f = 0.75e-12,           // VOUT to ground: 0.5 pF load, OTA and booster outputs
+
+    // OTA
+    parameter real gm_s = 1.6e-3,                // transconductance that sets the linear settling
+    parameter real islew_rise_a = 150e-6,        // largest output current, VOUT rising
+    parameter real islew_fall_a = 150e-6,        // largest output current, VOUT falling
+
+    // booster
+    parameter real boost_fraction_rise = 0.93,   // charge into VOUT over C1*(VIN - VCM), rising step
+    parameter real boost_fraction_fall = 0.90,   // the same, falling step
+    parameter real boost_idle_c = 11e-15,        // charge into VOUT in a phi2 with VIN at VCM
+    parameter real boost_delay_s = 1.5e-9,       // PHI2 rising to the start of the booster's charge
+    parameter real tau_boost_s = 2.5e-9,         // time constant of the booster's charge
+    parameter real boost_on_s = 11.6e-9,         // PHI2 rising to the booster's outputs turning off
+
+    // wake-up
+    parameter real wake_s = 240e-9,              // PD falling to a working bias
+    parameter real pd_delay_s = 0.1e-9,          // PD pin to the sequencer's clear
+
+    // stepping
+    parameter real step_s = 0.1e-9,
+    parameter real settled_v = 1e-6              // error below which stepping stops
+) (
+    input  real  VIN,
+    input  real  VCM,
+    input  logic PHI1,
+    input  logic PHI2,
+    input  logic PD,
+    output real  VOUT,
+    output logic READY
+);
+
+    localparam real beta = ci_f / (ci_f + c1_f + cx_f);
+    localparam real cl_eff_f = cload_f + ci_f * (1.0 - beta);
+    localparam real gain = c1_f / ci_f;
+    localparam real step_ns = step_s * 1e9;
+
+    // C1's charge is shared between x and VOUT through CI before the OTA responds
+    localparam real kick_per_v = c1_f * ci_f / ((ci_f + cload_f) * (c1_f + cx_f) + cload_f * ci_f);
+
+    // CI shorted, the OTA in unity gain
+    localparam real cl_reset_f = cload_f + cx_f;
+
+    logic rst;
+    logic pd_sequencer;
+    logic biased = 1'b0;
+    integer wake_number = 0;
+    logic quiet = 1'b1;
+    logic boosting = 1'b0;
+    real sample_v = 0.0;
+    real target_v = 0.0;
+    real out_v = 0.0;
+    real phase_start_ns = 0.0;
+    real boost_charge_c = 0.0;
+    real boost_idle_a = 0.0;
+    real boost_delivered_c = 0.0;
+
+    // sequencer
+    // The clear reaches the flops through a short delay, so a PD that is high from time zero still gives
+    // them a rising edge.
+    assign #(pd_delay_s * 1e9) pd_sequencer = PD;
+
+    seq sequencer (
+        .PHI1 (PHI1),
+        .PD   (pd_sequencer),
+        .RST  (rst),
+        .READY(READY)
+    );
+
+    // bias restart
+    // Each change of PD starts a new wait, and a wait that a later change has overtaken does nothing.
+    task automatic wake_after(input integer number);
+        #(wake_s * 1e9);
+        if (number == wake_number) begin
+            biased = 1'b1;
+            quiet = 1'b0;
+        end
+    endtask
+
+    always @(PD) begin
+        wake_number = wake_number + 1;
+        biased = 1'b0;
+        if (!PD) fork
+            wake_after(wake_number);
+        join_none
+    end
+
+    // sampling on C1 and C2
+    always @(negedge PHI1) sample_v = VIN - VCM;
+
+    // reset to VCM
+    always @(rst or VCM) begin
+        if (rst) begin
+            target_v = VCM;
+            boosting = 1'b0;
+            quiet = 1'b0;
+        end
+    end
+
+    // integration
+    always @(posedge PHI2) begin
+        if (READY && !PD && !rst) begin
+            phase_start_ns = $realtime;
+            target_v = target_v + gain * sample_v;
+            out_v = out_v - kick_per_v * sample_v;
+            VOUT = out_v;
+            boost_charge_c = (sample_v >= 0.0 ? boost_fraction_rise : boost_fraction_fall) * c1_f * sample_v;
+            boost_idle_a = boost_idle_c / (boost_on_s - boost_delay_s);
+            boost_delivered_c = 0.0;
+            boosting = 1'b1;
+            quiet = 1'b0;
+        end
+    end
+
+    // Signal and idle charge delivered by the booster from PHI2 rising until time_s
+    function automatic real boost_charge(input real time_s);
+        real active_s;
+        active_s = (time_s < boost_on_s ? time_s : boost_on_s) - boost_delay_s;
+        if (active_s <= 0.0) return 0.0;
+        return boost_charge_c * (1.0 - $exp(-active_s / tau_boost_s))
+               / (1.0 - $exp(-(boost_on_s - boost_delay_s) / tau_boost_s))
+               + boost_idle_a * active_s;
+    endfunction
+
+    // OTA output current for an error at VOUT, into a load whose feedback factor is loop_beta
+    function automatic real ota_current(input real error_v, input real loop_beta);
+        real slew_a;
+        slew_a = error_v >= 0.0 ? islew_rise_a : islew_fall_a;
+        return slew_a * $tanh(gm_s * loop_beta * error_v / slew_a);
+    endfunction
+
+    // One step of VOUT by the midpoint rule, with the booster's charge over the step taken exactly
+    task automatic advance();
+        real load_f, loop_beta, elapsed_s, charge_c, midpoint_v;
+        if (rst) begin
+            load_f = cl_reset_f;
+            loop_beta = 1.0;
+            charge_c = 0.0;
+        end else begin
+            load_f = cl_eff_f;
+            loop_beta = beta;
+            elapsed_s = ($realtime - phase_start_ns) * 1e-9;
+            charge_c = boosting ? boost_charge(elapsed_s) - boost_delivered_c : 0.0;
+            boost_delivered_c = boost_delivered_c + charge_c;
+            if (elapsed_s >= boost_on_s) boosting = 1'b0;
+        end
+
+        midpoint_v = out_v + (0.5 * step_s * ota_current(target_v - out_v, loop_beta) + 0.5 * charge_c) / load_f;
+        out_v = out_v + (step_s * ota_current(target_v - midpoint_v, loop_beta) + charge_c) / load_f;
+
+        if (!boosting && (target_v - out_v < settled_v) && (out_v - target_v < settled_v)) begin
+            out_v = target_v;
+            quiet = 1'b1;
+        end
+        VOUT = out_v;
+    endtask
+
+    // stepping
+    // Steps run only while the output moves, so a long record costs little in the settled part of each phase.
+    always begin
+        wait (!quiet && biased && !PD);
+        #(step_ns);
+        if (biased && !PD) advance();
+    end
+
+    initial VOUT = 0.0;
+
+endmodule
