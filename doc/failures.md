@@ -66,6 +66,10 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Unwanted cells from Yosys.** It mapped an lpflow isolation buffer and one PD inverter per flop. Fix: the lpflow cells are excluded and `opt` runs after `dfflibmap`. Yosys also does not expand `$PDK_ROOT`, so the script links the Liberty into its build folder.
 
+## Sequencer
+
+**RST never fell in Icarus.** A scratch run of the RTL with the kit's functional cell models showed RST never falling after PD fell. The same symptom appears whenever PD is high from time zero without an edge, for example when PD is set high by its declaration. Icarus raises no event for a declaration's initial value, so the flops' clear on `posedge PD` never runs. `awake` and `count` stay unknown, RST is computed from them, and `count + 1` keeps the count unknown after PD falls, so RST stays unknown and never falls. The kit's models are not the cause. With the same stimulus the synthesised netlist is cleared by the PD level, because the kit's flops are user-defined primitives, and it wakes after the count with -DFUNCTIONAL and with the timing views, with or without UNIT_DELAY. USE_POWER_PINS must stay undefined, because the RTL instantiates the clock gate without supply pins, and with it defined the gate's VPWR floats and the gated clock is unknown. Fix: the reset test drives PD from unknown to high 5 ns after time zero, as a supply ramp does, and the model passes PD to the sequencer through a 0.1 ns delay for the same reason. A scratch copy of the reset test with PD high from its declaration counts 2045 unknown samples on the RTL and none on the netlist.
+
 ## Booster
 
 **C2's charge arrived before the outputs were enabled.** arm and p2/p2d come from the same edge. Fix: S3 closes through a local delay after p2d.
