@@ -5,6 +5,7 @@ module seq_tb;
 
     localparam real period_ns = 200.0;
     localparam real phi1_rise_ns = 10.5;
+    localparam integer wake_edges = 8;
     localparam real wake_min_ns = 1400.0;
     localparam real wake_max_ns = 1600.0;
     localparam real response_ns = 5.0;
@@ -26,6 +27,10 @@ module seq_tb;
     integer ready_rises = 0;
     integer rst_falls = 0;
     integer gated_edges_in_pd = 0;
+    integer phi1_edges = 0;
+    integer phi1_edges_at_ready = 0;
+    real phi1_rise_at_ns = 0.0;
+    real ready_after_phi1_ns = 0.0;
     real ready_rise_ns = 0.0;
     real rst_fall_ns = 0.0;
     real vout_at_ready_v = 0.0;
@@ -61,10 +66,17 @@ module seq_tb;
         end
     endtask
 
-    // output edges
+    // input and output edges
+    always @(posedge phi1) begin
+        phi1_edges = phi1_edges + 1;
+        phi1_rise_at_ns = $realtime;
+    end
+
     always @(posedge ready) begin
         ready_rises = ready_rises + 1;
         ready_rise_ns = $realtime;
+        phi1_edges_at_ready = phi1_edges;
+        ready_after_phi1_ns = $realtime - phi1_rise_at_ns;
         vout_at_ready_v = vout_v;
     end
 
@@ -101,14 +113,16 @@ module seq_tb;
         check(ready === 1'b0, {label, ": READY not low within 5 ns of PD rising"});
     endtask
 
-    // PD falling: one RST fall, then READY one period later and within the wake-up window, with VOUT at VCM
+    // PD falling: one RST fall, then READY one period later, on the eighth PHI1 edge and within the wake-up
+    // window, with VOUT at VCM. The two synchroniser flops take the first two edges and the count the other six.
     task automatic wake_up(input string label);
         real fall_ns, waited_ns, step_v, start_v;
-        integer rises_before, falls_before;
+        integer rises_before, falls_before, edges_before;
 
         check(dut.rst === 1'b1 && ready === 1'b0, {label, ": RST not high or READY not low before PD falls"});
         rises_before = ready_rises;
         falls_before = rst_falls;
+        edges_before = phi1_edges;
         pd = 1'b0;
         fall_ns = $realtime;
 
@@ -124,6 +138,9 @@ module seq_tb;
 
         check(ready_rise_ns - fall_ns >= wake_min_ns && ready_rise_ns - fall_ns <= wake_max_ns,
               $sformatf("%s: READY %.1f ns after PD fell, outside 1400 ns to 1600 ns", label, ready_rise_ns - fall_ns));
+        check(phi1_edges_at_ready - edges_before == wake_edges && ready_after_phi1_ns < 1.0,
+              $sformatf("%s: READY rose %.1f ns after PHI1 rising edge %0d since PD fell, not at edge 8", label,
+                        ready_after_phi1_ns, phi1_edges_at_ready - edges_before));
         check(rst_falls == falls_before + 1 && ready_rises == rises_before + 1,
               $sformatf("%s: RST fell %0d times and READY rose %0d times", label, rst_falls - falls_before,
                         ready_rises - rises_before));
