@@ -126,9 +126,11 @@ The booster is drawn by `layout/booster.tcl` in the same manner, in bands of row
 
 Each leaf's sheet `xschem/<block>.sch` is typed out by its script, which holds the sizes and the reason for each. Edit the script and run it, never the sheet; `tests/test_schematics.py` fails when the two differ. The benches are plain ngspice decks in `bench/`, and the figures that ngspice's own `meas` cannot give are computed by the Python package `measure/`, which has its own tests.
 
+The sequencer has two benches of its own, each run once and not at the analog corners. `seq` runs in Icarus with the kit's Verilog cell views. Its self-checking bench `bench/seq_tb.sv` places the RTL inside the macro's real-number model and counts failed checks. Each wake-up must raise READY on the eighth PHI1 edge after PD falls, 1.4 us to 1.6 us after it and one period after RST falls, with VOUT within 1 mV of VCM. PD rising in PHI1 high, in the gap or in PHI2 high, and a 20 ns PD pulse, must set RST and clear READY within 5 ns, and no gated clock edge may reach the flops while PD is high, also when the clocks stop and restart. The reset test `bench/seq_reset_tb.sv` counts unknown samples of RST and READY from the first PD assertion on, on the RTL and on the synthesised netlist. `flow` takes `rtl/seq.sv` through the stock OpenROAD-flow-scripts on sky130hd with `flow/seq.mk` and `flow/seq.sdc`, then times the routed block with OpenSTA at the kit's ss_n40C_1v60 and ff_100C_1v95 libraries, one at a time, with a 5% derate. `measure/seq.py` and `measure/flow.py` run them and read their results.
+
 ## Building and testing
 
-The project needs the machine's `signoff` command, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS is a sign-off. It also needs ngspice, xschem, Yosys with `read_slang`, Python 3 and the sky130A kit under `PDK_ROOT`.
+The project needs the machine's `signoff` command, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS is a sign-off. It also needs ngspice, xschem, Yosys with `read_slang`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (by default /opt/orfs/flow), Python 3 and the sky130A kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
