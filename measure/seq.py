@@ -10,7 +10,7 @@ KIT = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 NETLIST = os.path.join("build", "seq", "seq_synth.v")
 TIME_LIMIT = 300
 
-# The kit's cell views take FUNCTIONAL for zero-delay functional models; without it they are the timing views.
+# The kit's cell views are its functional models with FUNCTIONAL defined and its timing views without it.
 # USE_POWER_PINS stays undefined, because the RTL instantiates the clock gate without supply pins.
 BENCH = ("the bench around the model", "seq_tb", ["bench/seq_tb.sv", "model/bhima_model.sv", "rtl/seq.sv"],
          ["-DFUNCTIONAL"])
