@@ -12,6 +12,7 @@ module seq_tb;
     localparam real ready_error_v = 1e-3;
     localparam real wake_input_v = 0.125;
     localparam real step_input_v = 0.0875;
+    localparam real gain = 4.0;
     localparam real step_tolerance = 0.02;
 
     real vcm_v = 0.9;
@@ -156,7 +157,7 @@ module seq_tb;
         #1 vin_v = vcm_v;
         to_phase(90.0);
         step_v = vout_v - start_v;
-        check(step_v > 4.0 * step_input_v * (1.0 - step_tolerance) && step_v < 4.0 * step_input_v * (1.0 + step_tolerance),
+        check(step_v > gain * step_input_v * (1.0 - step_tolerance) && step_v < gain * step_input_v * (1.0 + step_tolerance),
               $sformatf("%s: the first integration after READY moved VOUT by %.4f V", label, step_v));
         check(ready === 1'b1 && dut.rst === 1'b0 && ready_rises == rises_before + 1,
               {label, ": READY or RST moved after the wake-up"});
