@@ -54,7 +54,8 @@ the row so far.
      - A free-running sequencer clock in PD costs about 1.5 uA at ff_hot.
      - Blocks the power-down row
      - PHI1 reaches the sequencer through the kit's clock-gating cell, enabled by PD low.
-     - ``pd`` prints the sequencer's share, ``ipd_seq_ua``.
+     - ``pd`` prints the sequencer's share, ``ipd_seq_ua``. ``seq`` counts gated clock edges while PD is high,
+       with the clocks running and stopped, and fails on any.
    * - DR-7
      - Tying the mirror output gates to a rail dumps 40 fC to 75 fC into the mirror at every arm, so the detector keeps
        the outputs on and the N side pulls charge from VOUT at zero input.
@@ -66,8 +67,10 @@ the row so far.
        could be missed.
      - Wrong data flagged valid
      - PD asserts RST and clears READY and the count asynchronously. Only the release is synchronised.
-     - Not covered yet. The sequencer's self-checking bench with PD rising at three points of the period and a 20 ns
-       pulse is on the pending list.
+     - ``seq``, row ``sequencer_bench``: PD rises in PHI1 high, in the gap and in PHI2 high, and two 20 ns pulses
+       arrive, each requiring RST high and READY low within 5 ns, and the clocks stop and restart in power-down.
+       The planted fault ``tests/faults/ready_count_short.patch`` raises READY one period early and must fail it.
+       0 failures in ``signoff sim`` of ``seq``.
    * - DR-9
      - In phi1 and reset the crossover is 4 to 6 times higher than in phi2, where alone stability was checked.
      - About 50 deg of margin there
