@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: build netlists seq layout png sim test unit signoff crossings clean
+.PHONY: build netlists seq layout png sim test unit signoff crossings datasheet clean
 .DELETE_ON_ERROR:
 
 build: netlists seq layout
@@ -44,6 +44,20 @@ png: build/layout/ota.gds build/layout/booster.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py build/layout/ota.gds doc/ota_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	$(PYTHON_EXE) layout/png.py build/layout/booster.gds doc/booster_layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 420 1300
+
+# The datasheet's plots come from the data files of a signoff run, CI's own by default.
+# No plotting library is installed, so the target installs one into a virtual environment under build/.
+RUNS ?= build/signoff
+VENV := build/venv
+PLOT_PACKAGES := matplotlib==3.11.2 numpy==2.4.6
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(PLOT_PACKAGES)
+	touch $@
+
+datasheet: $(VENV)/installed doc/plots.py
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py $(RUNS)/bhima/spec doc
 
 build/seq/seq.spice: rtl/seq.sv synth/seq.ys synth/seq_spice.py
 	@mkdir -p build/seq

@@ -92,6 +92,8 @@ xreplica_aux_n_source copy_aux_n copy_aux_n_pmirror copy_VDD copy_VDD sky130_fd_
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10 gmin=1e-15
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let iota_ua = i(vsense_ota) * 1e6
 let ibias_ua = i(vsense_bias) * 1e6
@@ -121,6 +123,10 @@ dc vsweep -0.4 0.4 0.005
 let vdiff = v(VCM) - v(inm)
 let gain = deriv(v(out)) / deriv(vdiff)
 let gaindb = db(abs(gain))
+
+* swept output and gain for the datasheet
+let vout = v(out)
+wrdata ota_dc.dat vout gaindb
 
 * lowest gain where the output lies in 0.55 V to 1.25 V
 let inside = (v(out) ge 0.55) * (v(out) le 1.25)

@@ -82,9 +82,24 @@ xunboosted VDD_UNBOOSTED 0 VIN_UNBOOSTED VCM_UNBOOSTED IBIAS_UNBOOSTED PHI1_UNBO
 cvout_unboosted VOUT_UNBOOSTED 0 0.5p
 cready_unboosted READY_UNBOOSTED 0 10f
 
+* the boosted macro's booster output current, for the datasheet's plot
+* The steering switches MPOUT and MNOUT are read from probe replicas of their size outside the booster, because
+* extraction numbers the booster's devices afresh and keeps only its net names. The replicas' terminals are ideal
+* copies of the booster's node voltages, so they draw nothing from it.
+ecopy_boost_out copy_boost_out 0 VOUT_BOOSTED 0 1
+ecopy_boost_vdd copy_boost_vdd 0 VDD_BOOSTED 0 1
+ecopy_boost_en copy_boost_en 0 xboosted.xcore.xbooster.en 0 1
+ecopy_boost_enb copy_boost_enb 0 xboosted.xcore.xbooster.enb 0 1
+ecopy_boost_pdrain copy_boost_pdrain 0 xboosted.xcore.xbooster.pdrain 0 1
+ecopy_boost_ndrain copy_boost_ndrain 0 xboosted.xcore.xbooster.ndrain 0 1
+xreplica_mpout copy_boost_out copy_boost_enb copy_boost_pdrain copy_boost_vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
+xreplica_mnout copy_boost_out copy_boost_en copy_boost_ndrain 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+
 .options reltol=1e-4
 .save v(phi2_boosted) v(ready_boosted) v(vout_boosted) v(xboosted.xcore.xbooster.en)
-+ v(phi2_unboosted) v(ready_unboosted) v(vout_unboosted) v(xunboosted.xcore.xbooster.en)
++ v(phi2_unboosted) v(ready_unboosted) v(vout_unboosted) v(xunboosted.xcore.xbooster.en) i(ecopy_boost_out)
 
 .control
 set wr_singlescale
@@ -92,6 +107,8 @@ set wr_vecnames
 tran 0.1n 3220n
 let en_boosted = v(xboosted.xcore.xbooster.en)
 let en_unboosted = v(xunboosted.xcore.xbooster.en)
+let iboost_boosted = i(ecopy_boost_out)
 wrdata unboost.dat phi2_boosted ready_boosted vout_boosted en_boosted phi2_unboosted ready_unboosted vout_unboosted en_unboosted
++ iboost_boosted
 .endc
 .end
