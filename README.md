@@ -4,6 +4,8 @@ bhima-boost is a power-gated switched-capacitor integrator hard macro for SKY130
 
 The circuits are SPICE and xschem on the sky130A kit, simulated in ngspice. The OTA and the booster are drawn, and every row that uses them runs on their extracted layouts. The other blocks are schematics with estimated wire loads and junction areas on every device.
 
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the place to start when using the macro. It gives the ports, the operation, every row with its worst figure and corner, the booster's benefit, power and wake-up, and what the pins need, with plots that `make datasheet` draws from a signoff run's data.
+
 ## Block diagram
 
 ```
