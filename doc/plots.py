@@ -210,14 +210,14 @@ def draw_step(pyplot, spec, path):
             row.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("VOUT (V)")
     axes[1][0].set_ylabel("error (% of step)")
-    axes[2][0].set_ylabel("booster output (uA)")
+    axes[2][0].set_ylabel("booster output (µA)")
     figure.tight_layout()
     save(figure, path)
 
 
 def draw_gain(pyplot, spec, path):
     worst = lowest_margin_corner(spec)
-    figure, axes = pyplot.subplots(1, 3, figsize=(WIDTH + 2, 3.6), gridspec_kw={"width_ratios": [1, 1.2, 1.2]})
+    figure, axes = pyplot.subplots(1, 3, figsize=(WIDTH + 1, 3.6), gridspec_kw={"width_ratios": [1, 1.2, 1.2]})
     for corner in CORNERS:
         vout, gain = gain_curve(run_folder(spec, "ota_dc", corner))
         axes[0].plot(vout, gain, color=COLORS[corner], label=corner)
@@ -253,15 +253,17 @@ def draw_gain(pyplot, spec, path):
 
 def draw_noise(pyplot, spec, path):
     parts, total = noise_parts(run_folder(spec, "noise", "tt_temp_85"))
+    labels = {"kT/C1 sample": "kT/C1 of the phi1 sample", "ota": "OTA in phi2", "bias": "bias in phi2",
+              "scnet": "switches in phi2", "booster": "idle booster in phi2", "bench": "bench sources in phi2"}
     names = list(parts)[::-1]
-    figure, axis = pyplot.subplots(figsize=(WIDTH - 1, 3))
-    bars = axis.barh(names, [parts[name] for name in names], color="tab:blue")
+    figure, axis = pyplot.subplots(figsize=(WIDTH, 3))
+    bars = axis.barh([labels[name] for name in names], [parts[name] for name in names], color="tab:blue")
     for bar, name in zip(bars, names):
         axis.text(bar.get_width(), bar.get_y() + bar.get_height() / 2,
-                  f" {parts[name]:.0f} uV^2, {100 * parts[name] / total ** 2:.1f}%", va="center", fontsize=8)
+                  f" {parts[name]:.0f} µV², {100 * parts[name] / total ** 2:.1f}%", va="center", fontsize=8)
     axis.set_xlim(0, 1.3 * max(parts.values()))
-    axis.set_xlabel("input-referred noise power (uV^2)")
-    axis.set_title(f"noise at tt, 85 C: {total:.1f} uVrms in all, estimate from .noise")
+    axis.set_xlabel("input-referred noise power (µV²)")
+    axis.set_title(f"noise at tt, 85 C: {total:.1f} µVrms in all, an estimate from .noise")
     axis.grid(True, axis="x", alpha=0.3)
     figure.tight_layout()
     save(figure, path)
@@ -284,8 +286,8 @@ def draw_wake(pyplot, spec, path):
     axes[1].plot(times, [wave["vout"][index] for index in window], color="tab:blue")
     axes[1].set_ylabel("VOUT (V)")
     axes[2].plot(times, [wave["isupply"][index] * 1e6 for index in window], color="tab:gray", linewidth=0.6)
-    axes[2].set_ylabel("supply current (uA)")
-    axes[2].set_xlabel("time (us)")
+    axes[2].set_ylabel("supply current (µA)")
+    axes[2].set_xlabel("time (µs)")
     axes[0].set_title(f"wake-up at tt: READY {(edges[1] - edges[0]) * 1e9:.0f} ns after PD falls")
     for axis in axes:
         axis.axvline(edges[0] * 1e6, color="black", linewidth=0.6, linestyle=":")

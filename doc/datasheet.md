@@ -85,7 +85,7 @@ The plot shows the worst 0.5 V step of `unboost` at tt and at ss_hot, the corner
 | ss_hot | 51.4 ns | 55.0 ns | 3.62 ns | 7.08 ns | 0.51 |
 | ff_hot | 34.3 ns | 38.2 ns | 3.92 ns | 4.72 ns | 0.83 |
 
-The booster saves between 0.42 and 0.83 of the OTA's linear time constant `tau_lin_ns`, which is fitted from the unboosted tail. Because the OTA's linear settling is what remains once the booster has delivered its charge, the saving in time is at most about half a time constant plus the slewing that the booster spares. `boost` measures each step's charge against the corner's own C1·ΔVIN, because the MIM capacitors move by about 13% with the corner.
+The booster saves 0.42 to 0.83 of the OTA's linear time constant `tau_lin_ns`, which is fitted from the unboosted tail, so it pays at every corner. `boost` measures each step's charge against the corner's own C1·ΔVIN, because the MIM capacitors move by about 13% with the corner.
 
 | Figure of `boost` | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
