@@ -85,7 +85,8 @@ cready_unboosted READY_UNBOOSTED 0 10f
 * the boosted macro's booster output current, for the datasheet's plot
 * The steering switches MPOUT and MNOUT are read from probe replicas of their size outside the booster, because
 * extraction numbers the booster's devices afresh and keeps only its net names. The replicas' terminals are ideal
-* copies of the booster's node voltages, so they draw nothing from it.
+* copies of the booster's node voltages, so they draw nothing from it. They do join the time-step control, which
+* moves the printed settling times by a few hundredths of a ns.
 ecopy_boost_out copy_boost_out 0 VOUT_BOOSTED 0 1
 ecopy_boost_vdd copy_boost_vdd 0 VDD_BOOSTED 0 1
 ecopy_boost_en copy_boost_en 0 xboosted.xcore.xbooster.en 0 1

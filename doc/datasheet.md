@@ -136,7 +136,7 @@ The real-number model's agreement with the transistors (`model_agreement`, settl
 
 ### Known limits
 
-The booster's detector never ends a boost, as the rows above show. The drawn booster is 77.8 um by 210.3 um. At the crossings of the specification's ranges (`make crossings`, commit 5db8d1a), the OTA gives 65.6 dB at ff with 1.62 V and 85 C, and the booster's zero-input charge there is +30.5 fC. The whole macro still settles within 47.6 ns at every crossing.
+The booster's detector never ends a boost, as the rows above show. The drawn booster is 77.8 um by 210.3 um, well over its area budget of 60 um by 50 um. At the crossings of the specification's ranges (`make crossings`, commit 5db8d1a), the OTA gives 65.6 dB at ff with 1.62 V and 85 C, and the booster's zero-input charge there is +30.5 fC. The whole macro still settles within 47.6 ns at every crossing.
 
 ## Integration
 
@@ -162,9 +162,9 @@ The benches drive the macro as follows, and every figure above holds only under 
 | IBIAS | 10 uA sunk into the macro. The source must sleep with PD, as the chip's bias generator does, because the power-down current counts it. |
 | PHI1, PHI2 | 5 MHz, 1 ns edges through 100 ohm, 95 ns high, 5 ns between one phase's falling edge and the other's rising edge at mid-supply. The clocks may run during power-down. |
 | PD | Asynchronous. READY falls at once when PD rises. |
-| VIN | VCM ± 0.175 V, through at most 200 ohm |
+| VIN | VCM ± 0.175 V, through 200 ohm |
 | VCM | 0.9 V through 100 ohm with 20 pF of decoupling. It takes the few uA of difference between the booster's idle mirror currents while the booster is disconnected. |
-| VOUT | 0.5 pF load, held between 0.55 V and 1.25 V |
+| VOUT | 0.5 pF load, 0.55 V to 1.25 V |
 | READY | 10 fF load |
 
 ### Layouts
