@@ -111,6 +111,25 @@ def step_window(wave, step):
     return times, values, errors
 
 
+def paired_mean(points):
+    """Each pair of successive (time, value) points as one point at their mean.
+
+    The trapezoidal rule leaves a capacitive current alternating in sign from one time point to the next, and the
+    mean of two successive points is the current that the rule integrates.
+    """
+    if len(points) < 2:
+        raise MeasureError("a current needs at least two time points")
+    return ([(earlier[0] + later[0]) / 2 for earlier, later in zip(points, points[1:])],
+            [(earlier[1] + later[1]) / 2 for earlier, later in zip(points, points[1:])])
+
+
+def booster_current(wave, step):
+    """Time from PHI2 rising in ns and the booster's output current in uA over one phase."""
+    times, values = paired_mean([(time, value) for time, value in zip(wave["time"], wave["iboost"])
+                                 if step.rise <= time <= step.fall])
+    return [(time - step.rise) * 1e9 for time in times], [value * 1e6 for value in values]
+
+
 # OTA DC gain and loop gain
 
 def gain_curve(folder):
@@ -195,9 +214,7 @@ def draw_step(pyplot, spec, path):
             axes[1][column].axvline(step.settle * 1e9, color=COLORS[macro], linestyle=":")
         axes[1][column].axhline(0.1, color="black", linewidth=0.8)
 
-        times = [(time - boosted.rise) * 1e9 for time in wave["boosted"]["time"] if boosted.rise <= time <= boosted.fall]
-        current = [value * 1e6 for time, value in zip(wave["boosted"]["time"], wave["boosted"]["iboost"])
-                   if boosted.rise <= time <= boosted.fall]
+        times, current = booster_current(wave["boosted"], boosted)
         axes[2][column].plot(times, current, color=COLORS["boosted"])
 
         direction = "rising" if boosted.intended > 0 else "falling"
@@ -285,7 +302,9 @@ def draw_wake(pyplot, spec, path):
     axes[0].set_ylabel("V")
     axes[1].plot(times, [wave["vout"][index] for index in window], color="tab:blue")
     axes[1].set_ylabel("VOUT (V)")
-    axes[2].plot(times, [wave["isupply"][index] * 1e6 for index in window], color="tab:gray", linewidth=0.6)
+    current_times, current = paired_mean([(wave["time"][index], wave["isupply"][index]) for index in window])
+    axes[2].plot([time * 1e6 for time in current_times], [value * 1e6 for value in current], color="tab:gray",
+                 linewidth=0.6)
     axes[2].set_ylabel("supply current (µA)")
     axes[2].set_xlabel("time (µs)")
     axes[0].set_title(f"wake-up at tt: READY {(edges[1] - edges[0]) * 1e9:.0f} ns after PD falls")

@@ -112,6 +112,17 @@ class GainCurve(unittest.TestCase):
             plots.gain_curve(folder)
 
 
+class PairedMean(unittest.TestCase):
+    def test_ringing_averages_out(self):
+        times, values = plots.paired_mean([(0.0, 1.0), (1.0, 5.0), (2.0, 1.0), (4.0, 5.0)])
+        self.assertEqual(times, [0.5, 1.5, 3.0])
+        self.assertEqual(values, [3.0, 3.0, 3.0])
+
+    def test_one_point_fails(self):
+        with self.assertRaises(MeasureError):
+            plots.paired_mean([(0.0, 1.0)])
+
+
 class RunFolder(unittest.TestCase):
     def test_missing_run_fails(self):
         with self.assertRaises(MeasureError):
