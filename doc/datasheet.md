@@ -76,7 +76,7 @@ The drawn OTA and booster also pass DRC and LVS in their own configurations. `bo
 
 ![A 0.5 V step boosted and unboosted](step.png)
 
-The plot shows the worst 0.5 V step of `unboost` at tt and at ss_hot, the corner of the slowest step. The top row is VOUT of `bhima` and of its copy with the booster's arm on VSS, the middle row is each one's error against its final value, with the 0.1% band, and the bottom row is the booster's output current into VOUT. The plotted data come from `signoff sim` of `unboost` at tt and at ss_hot on the same circuits as the CI run, because that run did not yet write the booster's current. Their settling times agree with the CI run's within 0.1 ns.
+The plot shows the worst 0.5 V step of `unboost` at tt and at ss_hot, the corner of the slowest step. The top row is VOUT of `bhima` and of its copy with the booster's arm on VSS, the middle row is each one's error against its final value, with the 0.1% band, and the bottom row is the booster's output current into VOUT. The bench reads that current from replicas of the two steering switches, and the plot shows the mean of each two successive time points, which removes the trapezoidal rule's ringing. The spikes near 2 ns and 12 ns are the charge that the steering switches inject as the booster is connected and disconnected. The plotted data come from `signoff sim` of `unboost` at tt and at ss_hot on the same circuits as the CI run, because that run did not yet write the booster's current. Their settling times agree with the CI run's within 0.05 ns.
 
 | Corner | Boosted | Unboosted | `gain_ns` | `tau_lin_ns` | `gain_tau` |
 |---|---|---|---|---|---|
