@@ -91,13 +91,12 @@ def worst_step(wave):
 
 
 def worst_corner(spec):
-    """The corner whose boosted macro settles its worst 0.5 V step last, with that settling time in ns."""
+    """The corner whose boosted macro settles its worst 0.5 V step last."""
     worst = {}
     for corner in CORNERS:
         boosted = step_waves(run_folder(spec, "unboost", corner), current=False)["boosted"]
-        worst[corner] = worst_step(boosted)[1].settle * 1e9
-    corner = max(worst, key=worst.get)
-    return corner, worst[corner]
+        worst[corner] = worst_step(boosted)[1].settle
+    return max(worst, key=worst.get)
 
 
 def step_window(wave, step):
@@ -198,8 +197,8 @@ def save(figure, path):
 
 
 def draw_step(pyplot, spec, path):
-    corner, _ = worst_corner(spec)
-    corners = ["tt"] if corner == "tt" else ["tt", corner]
+    worst = worst_corner(spec)
+    corners = ["tt"] if worst == "tt" else ["tt", worst]
     figure, axes = pyplot.subplots(3, len(corners), figsize=(WIDTH, 7), sharex=True, squeeze=False,
                                    gridspec_kw={"height_ratios": [2, 2, 1.4]})
     for column, corner in enumerate(corners):
@@ -223,8 +222,8 @@ def draw_step(pyplot, spec, path):
         axes[1][column].set_ylim(1e-3, 200)
         axes[2][column].set_xlabel("time from PHI2 rising (ns)")
         axes[2][column].set_xlim(0, 80)
-        for row in axes[:, column]:
-            row.grid(True, alpha=0.3)
+        for axis in axes[:, column]:
+            axis.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("VOUT (V)")
     axes[1][0].set_ylabel("error (% of step)")
     axes[2][0].set_ylabel("booster output (µA)")
@@ -244,14 +243,13 @@ def draw_gain(pyplot, spec, path):
     axes[0].set_title("DC gain")
     axes[0].legend(fontsize=8)
 
-    for corner, style in (("tt", "-"), (worst, "--")):
+    styles = {"tt": "-"} if worst == "tt" else {"tt": "-", worst: "--"}
+    for corner, style in styles.items():
         for network in NETWORKS:
             frequencies, magnitudes, phases, margin = loop_curve(run_folder(spec, "ota_ac", corner), network)
             label = f"{network}, {corner}, {margin:.1f} deg"
             axes[1].semilogx(frequencies, magnitudes, style, color=COLORS[network], label=label)
             axes[2].semilogx(frequencies, phases, style, color=COLORS[network], label=label)
-        if worst == "tt":
-            break
     axes[1].axhline(0, color="black", linewidth=0.8)
     axes[2].axhline(-180, color="black", linewidth=0.8)
     axes[1].set_title("loop gain")
