@@ -17,7 +17,7 @@ bhima-boost is a power-gated, noninverting switched-capacitor integrator hard ma
 
 ## Operation
 
-In phi1 the input is sampled on C1 and on the booster's C2, with the switches at the OTA's virtual ground and at VCM opening first (bottom-plate sampling). At the rising edge of PHI2, C1 dumps C1·(VIN − VCM) into the virtual ground, and C2 is flipped onto the source-coupled input of the booster's charge amplifier. The amplifier's current is mirrored eight times onto VOUT, so the booster delivers about the charge that CI needs while the OTA slews the rest. The booster is armed at PHI2's rising edge and steers its mirror outputs back to VCM at a timeout, a ramp of IBIAS's current on a gate capacitor that lasts 11.6 ns to 13.5 ns over the corners. The OTA then settles the remainder alone, with the booster disconnected, so the booster adds nothing to the loop's noise or stability. Note that the integrator also integrates the OTA's offset, so VOUT drifts by a few mV a cycle at zero input.
+In phi1 the input is sampled on C1 and on the booster's C2, with the switches at the OTA's virtual ground and at VCM opening first (bottom-plate sampling). At the rising edge of PHI2, C1 dumps C1·(VIN − VCM) into the virtual ground, and C2 is flipped onto the source-coupled input of the booster's charge amplifier. The amplifier's current is mirrored eight times onto VOUT, so the booster delivers about the charge that CI needs while the OTA slews the rest. The booster is armed at PHI2's rising edge and steers its mirror outputs back to VCM at a timeout, a ramp of IBIAS's current on a gate capacitor that lasts 11.6 ns to 13.5 ns over the corners. The OTA then settles the remainder alone, with the booster disconnected, so the booster hardly touches the loop's noise or stability. Note that the integrator also integrates the OTA's offset, so VOUT drifts by up to 9 mV a cycle at zero input (`drift_mv` of `top`).
 
 While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's clock (PHI1 through a clock gate) starts, and RST holds CI shorted, so the OTA sits in unity gain at VCM. Two flops synchronise the release to PHI1, and a count then runs. RST falls as the count reaches 5, and READY rises one PHI1 period later, about 1.46 us after PD falls. Integration starts with the first phi2 after READY, so VOUT is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls at once, without waiting for a clock.
 
