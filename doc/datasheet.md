@@ -100,7 +100,7 @@ The booster saves 0.42 to 0.83 of the OTA's linear time constant `tau_lin_ns`, w
 
 ![OTA gain and loop gain](ota_gain.png)
 
-The left plot is the OTA's DC gain over the output range at each corner, from `ota_dc`. The other two are the loop gain of the phi2, phi1 and reset networks, broken at the OTA's output by Tian's method in `ota_ac`, at tt and at ff_hot, the corner of the lowest margins. The gain curves come from `signoff sim` of `ota_dc` at each corner on the same circuits as the CI run, which did not yet write the swept gain. That run's lowest gains agree with CI's to 0.01 dB.
+The left plot is the OTA's DC gain over the output range at each corner, from `ota_dc`. The other two are the loop gain of the phi2, phi1 and reset networks, broken at the OTA's output by Tian's method in `ota_ac`, at tt and at ff_hot, the corner of the lowest margins. The gain curves come from `signoff sim` of `ota_dc` at each corner on the same circuits as the CI run, which did not yet write the swept gain. That run's lowest gains equal the CI run's in every printed digit.
 
 | Corner | `gain_db` | `pm_deg`, phi2 | `ugf_mhz`, phi2 | `pm_hold_reset_deg` | `pm_aux_deg` |
 |---|---|---|---|---|---|
@@ -132,11 +132,18 @@ PD falling to READY takes 1460.4 ns to 1461.0 ns over the corners, set by the se
 
 ### Model and sequencer
 
-The real-number model's agreement with the transistors (`model_agreement`, settling time at tt) and its speed are not yet measured. The sequencer's self-checking bench, its reset test and the OpenROAD flow's rows are not yet measured either.
+| Figure | Value | Run |
+|---|---|---|
+| Model settling time against the transistors at tt (`settle_err_pct` of `model`) | not yet measured | |
+| Model speed, simulated time per second of CPU (`make record`) | not yet measured | |
+| Failed checks of the sequencer's self-checking bench (`failures` of `seq`) | not yet measured | |
+| Unknown outputs after reset in Icarus (`unknown_outputs` of `seq`) | not yet measured | |
+| Violations of the routed sequencer (`violations` of `flow`) | not yet measured | |
+| Worst slack at the slow and fast library corners, 5% derate (`flow`) | not yet measured | |
 
 ### Known limits
 
-The booster's detector never ends a boost, as the rows above show. The drawn booster is 77.8 um by 210.3 um, well over its area budget of 60 um by 50 um. At the crossings of the specification's ranges (`make crossings`, commit 5db8d1a), the OTA gives 65.6 dB at ff with 1.62 V and 85 C, and the booster's zero-input charge there is +30.5 fC. The whole macro still settles within 47.6 ns at every crossing.
+The booster's detector never ends a boost, as the rows above show. The drawn booster is 77.8 um by 210.3 um, well over its area budget of 60 um by 50 um. At the crossings of the specification's ranges (`make crossings`, commit 5db8d1a), the OTA gives 65.6 dB at ff with 1.62 V and 85 C, and the booster's zero-input charge there is +30.5 fC. The booster's `tau_ratio` is 1.27 at ss with -40 C and low R and C. The whole macro still settles within 47.6 ns at every crossing.
 
 ## Integration
 
