@@ -14,9 +14,13 @@ module bhima_model #(
     parameter real cload_f = 0.75e-12,           // VOUT to ground: 0.5 pF load, OTA and booster outputs
 
     // OTA
-    parameter real gm_s = 1.6e-3,                // transconductance that sets the linear settling
+    parameter real gm_rise_s = 1.9e-3,           // transconductance of the linear settling, rising steps
+    parameter real gm_fall_s = 2.4e-3,           // the same, falling steps
     parameter real islew_rise_a = 150e-6,        // largest output current, VOUT rising
     parameter real islew_fall_a = 150e-6,        // largest output current, VOUT falling
+
+    // clock drivers
+    parameter real phase_delay_s = 2.2e-9,       // PHI2 rising to S3 closing, when C1 starts to discharge
 
     // booster
     parameter real boost_fraction_rise = 0.93,   // charge into VOUT over C1*(VIN - VCM), rising step
@@ -32,7 +36,9 @@ module bhima_model #(
 
     // stepping
     parameter real step_s = 0.1e-9,
-    parameter real settled_v = 1e-6              // error below which stepping stops
+    parameter real linear_step_s = 0.1e-9,       // step once the OTA is linear and the booster off
+    parameter real linear_share = 0.01,          // largest share of the slew current counted as linear
+    parameter real settled_v = 1e-12             // error below which stepping stops
 ) (
     input  real  VIN,
     input  real  VCM,
@@ -67,6 +73,10 @@ module bhima_model #(
     real boost_charge_c = 0.0;
     real boost_idle_a = 0.0;
     real boost_delivered_c = 0.0;
+    real gm_s = gm_rise_s;
+    real last_update_ns = 0.0;
+    logic linear = 1'b0;
+    event disturbed;
 
     // sequencer
     // The clear reaches the flops through a short delay, so a PD that is high from time zero still gives
@@ -85,12 +95,14 @@ module bhima_model #(
     task automatic wake_after(input integer number);
         #(wake_s * 1e9);
         if (number == wake_number) begin
+            catch_up();
             biased = 1'b1;
             quiet = 1'b0;
         end
     endtask
 
     always @(PD) begin
+        catch_up();
         wake_number = wake_number + 1;
         biased = 1'b0;
         if (!PD) fork
@@ -104,24 +116,35 @@ module bhima_model #(
     // reset to VCM
     always @(rst or VCM) begin
         if (rst) begin
+            catch_up();
             target_v = VCM;
             boosting = 1'b0;
             quiet = 1'b0;
+            -> disturbed;
         end
     end
 
     // integration
+    // The booster's times count from PHI2's edge, and C1's charge arrives once the delayed phase closes S3.
     always @(posedge PHI2) begin
         if (READY && !PD && !rst) begin
+            catch_up();
             phase_start_ns = $realtime;
-            target_v = target_v + gain * sample_v;
-            out_v = out_v - kick_per_v * sample_v;
-            VOUT = out_v;
             boost_charge_c = (sample_v >= 0.0 ? boost_fraction_rise : boost_fraction_fall) * c1_f * sample_v;
             boost_idle_a = boost_idle_c / (boost_on_s - boost_delay_s);
             boost_delivered_c = 0.0;
+            gm_s = sample_v >= 0.0 ? gm_rise_s : gm_fall_s;
             boosting = 1'b1;
             quiet = 1'b0;
+            -> disturbed;
+
+            #(phase_delay_s * 1e9);
+            catch_up();
+            target_v = target_v + gain * sample_v;
+            out_v = out_v - kick_per_v * sample_v;
+            VOUT = out_v;
+            quiet = 1'b0;
+            -> disturbed;
         end
     end
 
@@ -142,9 +165,11 @@ module bhima_model #(
         return slew_a * $tanh(gm_s * loop_beta * error_v / slew_a);
     endfunction
 
-    // One step of VOUT by the midpoint rule, with the booster's charge over the step taken exactly
-    task automatic advance();
-        real load_f, loop_beta, elapsed_s, charge_c, midpoint_v;
+    // VOUT over the interval since the last update. While the booster runs or the OTA slews, the midpoint rule
+    // is used with the booster's charge over the interval taken exactly. Once the error is in the OTA's linear
+    // range, the update is the exact exponential, so the interval may be as long as linear_step_s.
+    task automatic advance(input real interval_s);
+        real load_f, loop_beta, elapsed_s, charge_c, midpoint_v, error_v, slew_a;
         if (rst) begin
             load_f = cl_reset_f;
             loop_beta = 1.0;
@@ -158,8 +183,15 @@ module bhima_model #(
             if (elapsed_s >= boost_on_s) boosting = 1'b0;
         end
 
-        midpoint_v = out_v + (0.5 * step_s * ota_current(target_v - out_v, loop_beta) + 0.5 * charge_c) / load_f;
-        out_v = out_v + (step_s * ota_current(target_v - midpoint_v, loop_beta) + charge_c) / load_f;
+        error_v = target_v - out_v;
+        slew_a = error_v >= 0.0 ? islew_rise_a : islew_fall_a;
+        linear = !boosting && charge_c == 0.0 && gm_s * loop_beta * (error_v >= 0.0 ? error_v : -error_v) < linear_share * slew_a;
+        if (linear)
+            out_v = target_v - error_v * $exp(-interval_s * gm_s * loop_beta / load_f);
+        else begin
+            midpoint_v = out_v + (0.5 * interval_s * ota_current(error_v, loop_beta) + 0.5 * charge_c) / load_f;
+            out_v = out_v + (interval_s * ota_current(target_v - midpoint_v, loop_beta) + charge_c) / load_f;
+        end
 
         if (!boosting && (target_v - out_v < settled_v) && (out_v - target_v < settled_v)) begin
             out_v = target_v;
@@ -168,12 +200,23 @@ module bhima_model #(
         VOUT = out_v;
     endtask
 
+    // Bring VOUT up to the present before anything that it depends on changes
+    task automatic catch_up();
+        if (!quiet && biased && $realtime > last_update_ns) advance(($realtime - last_update_ns) * 1e-9);
+        last_update_ns = $realtime;
+    endtask
+
     // stepping
     // Steps run only while the output moves, so a long record costs little in the settled part of each phase.
+    // A change of phase, reset or power ends a long linear step early.
     always begin
         wait (!quiet && biased && !PD);
-        #(step_ns);
-        if (biased && !PD) advance();
+        fork
+            #((linear ? linear_step_s : step_s) * 1e9);
+            @(disturbed);
+        join_any
+        disable fork;
+        catch_up();
     end
 
     initial VOUT = 0.0;
