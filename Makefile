@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: build netlists seq layout png sim test unit signoff crossings clean
+.PHONY: build netlists seq layout png sim test unit signoff crossings record clean
 .DELETE_ON_ERROR:
 
 build: netlists seq layout
@@ -87,6 +87,30 @@ crossings: build
 		done; \
 	done
 	@echo "The crossings are in build/crossings/results.md"
+
+# Long record on the model alone, outside CI, with its tt parameters. The transistors' time a cycle is the top deck's
+# wall time in the model bench at tt (TOP_DECK_SECONDS, see the model's results in the README), over the 16.1 PHI
+# periods that the deck simulates. The model's linear steps are long here, which moves no sample.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RECORD_CYCLES := 50000
+TOP_DECK_SECONDS := 540
+TOP_DECK_CYCLES := 16.1
+
+record:
+	@mkdir -p build/record
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/record/record.vvp \
+		-Pbhima_model_record_tb.random_cycles=$(RECORD_CYCLES) -Pbhima_model_record_tb.sine_cycles=$(RECORD_CYCLES) \
+		'-DBHIMA_MODEL_PARAMETERS=.linear_step_s(10e-9)' $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+		rtl/seq.sv model/bhima_model.sv model/record_tb.sv > build/record/compile.log 2>&1
+	@cd build/record && start=$$(date +%s.%N) && vvp -n record.vvp > record.log && stop=$$(date +%s.%N) && \
+		awk -v start=$$start -v stop=$$stop -v cycles=$$(( 2 * $(RECORD_CYCLES) )) \
+			-v spice=$(TOP_DECK_SECONDS) -v spice_cycles=$(TOP_DECK_CYCLES) 'BEGIN { \
+			rate = cycles / (stop - start); \
+			printf "model_seconds = %.1f\nmodel_cycles_per_second = %.1f\n", stop - start, rate; \
+			printf "spice_seconds_per_cycle = %.2f\nspeed_ratio = %.0f\n", spice / spice_cycles, rate * spice / spice_cycles }' \
+			>> summary.txt
+	@cat build/record/summary.txt
+	@echo "Each sample is in build/record/samples.dat"
 
 clean:
 	rm -rf build

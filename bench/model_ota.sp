@@ -45,9 +45,10 @@ print vout_ff
 alter vx dc = 0.6
 op
 let islew_rise_ua = i(vout) * 1e6
+print islew_rise_ua
 alter vx dc = 1.2
 op
 let islew_fall_ua = -i(vout) * 1e6
-print islew_rise_ua islew_fall_ua
+print islew_fall_ua
 .endc
 .end

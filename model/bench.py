@@ -98,17 +98,17 @@ def figures(folder, header, netlist, vdd):
         network_folder = finish("network", folder, start("network", folder, header, netlist))
         loads_folder = finish("loads", folder, start("loads", folder, header, netlist))
         wake_folder = finish("bias_start", folder, start("bias_start", folder, header, netlist))
+
+        booster = model.booster_parameters(boost.load(boost_folder))
+        network = model.network_time_constants(waves.load(network_folder, "network.dat", NETWORK_COLUMNS))
+        loads = model.printed(os.path.join(loads_folder, "run.log"), model.LOAD_FIGURES)
+        wake = model.printed(os.path.join(wake_folder, "run.log"), ("bias_start_ns",))["bias_start_ns"]
+        values = model.parameters(loads, booster, network, wake, vdd)
+        behaviour = run_model(folder, values)
     except MeasureError:
         transistors[0].kill()
         transistors[0].wait()
         raise
-
-    booster = model.booster_parameters(boost.load(boost_folder))
-    network = model.network_time_constants(waves.load(network_folder, "network.dat", NETWORK_COLUMNS))
-    loads = model.printed(os.path.join(loads_folder, "run.log"), model.LOAD_FIGURES)
-    wake = model.printed(os.path.join(wake_folder, "run.log"), ("bias_start_ns",))["bias_start_ns"]
-    values = model.parameters(loads, booster, network, wake, vdd)
-    behaviour = run_model(folder, values)
 
     spice = top.load(finish("top", folder, transistors))
     found = model.agreement(model.step_settling(behaviour), model.step_settling(spice))

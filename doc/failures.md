@@ -143,3 +143,11 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 **Step charges set against the nominal C1.** `boost` divided each step's charge by 250 fC, C1 times the input step at nominal capacitance, and the time constant's prediction took C2 as 250 fF. The MIM capacitance follows the corner's cap setting, and one unit is 282.0 fF at ss_cold and ss_hot and 217.5 fF at ff_hot against 248.6 fF at tt. C1 and C2 move together, so the booster's share of the step was read 13% high at the slow corners and 12% low at ff_hot, and the prediction 13% short or long. In the CI run of commit ebbba50 this gave `booster_charge_up` 117.3% at ss_hot, and after the layout's coupling was mended, 119.4% at ss_hot and 57.7% at ff_hot. Fix: the bench ramps one probe unit apart from the circuit and sets the charges and the prediction against the corner's own C1 and C2. `signoff sim` of `boost` on the extracted booster at commit 2f6645b gives the rising step 102.6% at tt, 85.4% at ss_cold, 105.8% at ss_hot and 66.3% at ff_hot, and `tau_ratio` 1.16, 0.80, 1.13 and 0.90.
 
 **Booster figures read against the nominal C1 during the mirror rework.** The mirror and timeout rework above was measured while `boost` still set each step's charge against 250 fC and the prediction against a 250 fF C2, so its percentages and `tau_ratio` figures are those of the nominal reading. On the corrected bench, `signoff sim` of `boost` on the extracted booster at commit 1470964 gives the rising step 93.4% at tt, 82.4% at ss_cold, 86.1% at ss_hot and 101.5% at ff_hot, the falling step 89.7%, 89.8%, 70.5% and 87.5%, and `tau_ratio` 1.18, 0.87, 1.16 and 1.11. The rework moves `top` the wrong way, because the booster now delivers less at tt and ss_hot. `signoff sim` of `top` with the extracted OTA and booster at commit 1470964 settles in 35.4 ns at tt and 51.4 ns at ss_hot, against 34.4 ns and 49.6 ns before it.
+
+## Model
+
+**Sequencer never cleared in Icarus.** With PD high from time zero, the sequencer's flops saw no rising edge on their asynchronous clear, so RST and READY stayed unknown and the gated clock ran into unknown flops. The kit's clock-gating cell was not the cause. Fix: the model passes PD to the sequencer through a delay of 0.1 ns, which gives the clear its edge when the testbench sets PD at time zero.
+
+**One OTA time constant for both directions.** The first model used the OTA's small-signal transconductance from the AC deck (1.73 mS at tt) for every step, and no delay before C1's charge arrives. Against the transistor waveform of `top` in the CI run of commit 5846c7b at tt, its rising steps settled 9% early and its falling steps 15% late. The unboosted network's tails decay with 5.0 ns on a rising step and 4.0 ns on a falling one, which no single transconductance gives, and C1 starts to discharge only when S3 closes, 2.2 ns after PHI2 rises. Fix: the model takes one effective transconductance for each direction from the tails of the unboosted network's two 0.5 V steps, and waits for S3. In that CI run, the model with its booster off then settled within 1% of the unboosted macro of `unboost` on each 0.5 V step, and the boosted model within 4.3% of `top`.
+
+**Slew currents lost between operating points.** The OTA deck set each slew current with `let` after a second `op`, and ngspice keeps a `let` vector in the plot that was current when it was made, so the later `print` found neither and the bench stopped. Fix: each current is printed straight after its own operating point. A DC sweep of x with 401 points had taken 6.4 minutes at tt, because every point restarted gmin stepping, so two operating points replace it.
