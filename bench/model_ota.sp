@@ -41,6 +41,11 @@ ac lin 1 1meg 1meg
 let vout_ff = abs(imag(i(vout))) / (2 * pi * 1e6) * 1e15
 print vout_ff
 
+* output conductance at 1 kHz, where the auxiliary amplifiers give their full gain
+ac lin 1 1k 1k
+let gout_us = -real(i(vout)) * 1e6
+print gout_us
+
 * largest output currents, x 0.3 V either side of VCM
 alter vx dc = 0.6
 op

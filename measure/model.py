@@ -22,7 +22,7 @@ TAIL = (0.002, 0.02)
 TAIL_POINTS = 10
 
 # Figures that the OTA deck prints
-LOAD_FIGURES = ("en_v", "gm_ms", "x_ff", "vout_ff", "islew_rise_ua", "islew_fall_ua")
+LOAD_FIGURES = ("en_v", "gm_ms", "x_ff", "vout_ff", "gout_us", "islew_rise_ua", "islew_fall_ua")
 
 LOG_FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 
@@ -174,9 +174,9 @@ def parameters(loads, booster, network, wake_ns, vdd):
     if not cx > 0 or not cload > 0:
         raise MeasureError(f"x carries {loads['x_ff']:.4g} fF and VOUT {loads['vout_ff']:.4g} fF, less than the "
                            f"capacitors on them")
-    for name in ("islew_rise_ua", "islew_fall_ua"):
+    for name in ("gout_us", "islew_rise_ua", "islew_fall_ua"):
         if not loads[name] > 0:
-            raise MeasureError(f"{name} is {loads[name]:.4g}, so the OTA drives the wrong way")
+            raise MeasureError(f"{name} is {loads[name]:.4g}, so the OTA works the wrong way")
 
     beta = ci / (ci + c1 + cx)
     load = cload + ci * (1 - beta)
@@ -189,6 +189,7 @@ def parameters(loads, booster, network, wake_ns, vdd):
         "gm_fall_s": load / (beta * network["tau_fall_s"]),
         "islew_rise_a": loads["islew_rise_ua"] * 1e-6,
         "islew_fall_a": loads["islew_fall_ua"] * 1e-6,
+        "ota_gain": loads["gm_ms"] * 1e-3 / (loads["gout_us"] * 1e-6),
         "phase_delay_s": booster["phase_delay_s"],
         "wake_s": wake_ns * 1e-9,
     }
@@ -237,6 +238,7 @@ def figures_of(values, loads, network):
         "tau_fall_ns": network["tau_fall_s"] * 1e9,
         "islew_rise_ua": values["islew_rise_a"] * 1e6,
         "islew_fall_ua": values["islew_fall_a"] * 1e6,
+        "ota_gain_db": 20 * math.log10(values["ota_gain"]),
         "boost_rise_pct": values["boost_fraction_rise"] * 100,
         "boost_fall_pct": values["boost_fraction_fall"] * 100,
         "boost_idle_fc": values["boost_idle_c"] * 1e15,

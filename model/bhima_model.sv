@@ -9,29 +9,30 @@
 module bhima_model #(
     // capacitors
     parameter real c1_f = 1.989e-12,             // C1, eight MIM units
-    parameter real ci_f = 0.497e-12,             // CI, two MIM units
-    parameter real cx_f = 0.25e-12,              // x to ground besides C1: OTA input, switches, wiring
-    parameter real cload_f = 0.75e-12,           // VOUT to ground: 0.5 pF load, OTA and booster outputs
+    parameter real ci_f = 0.4973e-12,            // CI, two MIM units
+    parameter real cx_f = 0.482e-12,             // x to ground besides C1: OTA input, switches, wiring
+    parameter real cload_f = 1.193e-12,          // VOUT to ground: 0.5 pF load, OTA and booster outputs
 
     // OTA
-    parameter real gm_rise_s = 1.9e-3,           // transconductance of the linear settling, rising steps
-    parameter real gm_fall_s = 2.4e-3,           // the same, falling steps
-    parameter real islew_rise_a = 150e-6,        // largest output current, VOUT rising
-    parameter real islew_fall_a = 150e-6,        // largest output current, VOUT falling
+    parameter real gm_rise_s = 1.909e-3,         // transconductance of the linear settling, rising steps
+    parameter real gm_fall_s = 2.419e-3,         // the same, falling steps
+    parameter real islew_rise_a = 103.4e-6,      // largest output current, VOUT rising
+    parameter real islew_fall_a = 106.1e-6,      // largest output current, VOUT falling
+    parameter real ota_gain = 3800.0,            // DC gain, V/V
 
     // clock drivers
-    parameter real phase_delay_s = 2.2e-9,       // PHI2 rising to S3 closing, when C1 starts to discharge
+    parameter real phase_delay_s = 2.21e-9,      // PHI2 rising to S3 closing, when C1 starts to discharge
 
     // booster
-    parameter real boost_fraction_rise = 0.93,   // charge into VOUT over C1*(VIN - VCM), rising step
-    parameter real boost_fraction_fall = 0.90,   // the same, falling step
-    parameter real boost_idle_c = 11e-15,        // charge into VOUT in a phi2 with VIN at VCM
-    parameter real boost_delay_s = 1.5e-9,       // PHI2 rising to the start of the booster's charge
-    parameter real tau_boost_s = 2.5e-9,         // time constant of the booster's charge
-    parameter real boost_on_s = 11.6e-9,         // PHI2 rising to the booster's outputs turning off
+    parameter real boost_fraction_rise = 0.883,  // charge into VOUT over C1*(VIN - VCM), rising step
+    parameter real boost_fraction_fall = 0.941,  // the same, falling step
+    parameter real boost_idle_c = 12.1e-15,      // charge into VOUT in a phi2 with VIN at VCM
+    parameter real boost_delay_s = 3.13e-9,      // PHI2 rising to the start of the booster's charge
+    parameter real tau_boost_s = 5.36e-9,        // time constant of the booster's charge
+    parameter real boost_on_s = 12.28e-9,        // PHI2 rising to the booster's outputs turning off
 
     // wake-up
-    parameter real wake_s = 240e-9,              // PD falling to a working bias
+    parameter real wake_s = 224e-9,              // PD falling to a working bias
     parameter real pd_delay_s = 0.1e-9,          // PD pin to the sequencer's clear
 
     // stepping
@@ -51,7 +52,6 @@ module bhima_model #(
 
     localparam real beta = ci_f / (ci_f + c1_f + cx_f);
     localparam real cl_eff_f = cload_f + ci_f * (1.0 - beta);
-    localparam real gain = c1_f / ci_f;
     localparam real step_ns = step_s * 1e9;
 
     // C1's charge is shared between x and VOUT through CI before the OTA responds
@@ -140,13 +140,22 @@ module bhima_model #(
 
             #(phase_delay_s * 1e9);
             catch_up();
-            target_v = target_v + gain * sample_v;
+            target_v = integrated(target_v, sample_v);
             out_v = out_v - kick_per_v * sample_v;
             VOUT = out_v;
             quiet = 1'b0;
             -> disturbed;
         end
     end
+
+    // Settled VOUT after one integration, from the charge on x with x at -(VOUT - VCM)/ota_gain at the end of
+    // each phase. The finite gain costs a little of each step and leaks a little of the held output.
+    function automatic real integrated(input real before_v, input real input_v);
+        real held_v;
+        held_v = before_v - VCM;
+        return VCM + (c1_f * input_v + held_v * (ci_f + (cx_f + ci_f) / ota_gain))
+                     / (ci_f + (c1_f + cx_f + ci_f) / ota_gain);
+    endfunction
 
     // Signal and idle charge delivered by the booster from PHI2 rising until time_s
     function automatic real boost_charge(input real time_s);

@@ -63,6 +63,7 @@ module bhima_model_record_tb;
     integer cycle;
     real pd_fall_ns, ready_ns;
     real level_v, sampled_v, previous_v, final_v, error_v, worst_error_v, square_error;
+    real ideal_v, ideal_error_v, worst_ideal_error_v;
     real sum_input, sum_output, sum_input_square, sum_product;
     integer fits;
 
@@ -70,7 +71,7 @@ module bhima_model_record_tb;
         random_state = seed;
         samples_file = $fopen("samples.dat", "w");
         summary_file = $fopen("summary.txt", "w");
-        $fdisplay(samples_file, "cycle input_v vout_v settled_error_v");
+        $fdisplay(samples_file, "cycle input_v vout_v settled_error_v ideal_error_v");
 
         // wake-up
         #350.5 pd = 1'b0;
@@ -78,6 +79,8 @@ module bhima_model_record_tb;
         @(posedge ready);
         ready_ns = $realtime - pd_fall_ns;
         previous_v = vout_v;
+        ideal_v = vout_v;
+        worst_ideal_error_v = 0.0;
 
         // records
         // VIN changes at PHI1's rising edge, so each phi1 samples one level and the next phi2 integrates it.
@@ -109,7 +112,11 @@ module bhima_model_record_tb;
             dut.catch_up();
             final_v = vout_v;
             error_v = final_v - dut.target_v;
-            $fdisplay(samples_file, "%0d %.9f %.9f %.9e", cycle, sampled_v, final_v, error_v);
+            ideal_v = ideal_v + nominal_gain * sampled_v;
+            ideal_error_v = final_v - ideal_v;
+            $fdisplay(samples_file, "%0d %.9f %.9f %.9e %.9e", cycle, sampled_v, final_v, error_v, ideal_error_v);
+            if (ideal_error_v > worst_ideal_error_v) worst_ideal_error_v = ideal_error_v;
+            if (-ideal_error_v > worst_ideal_error_v) worst_ideal_error_v = -ideal_error_v;
 
             if (error_v > worst_error_v) worst_error_v = error_v;
             if (-error_v > worst_error_v) worst_error_v = -error_v;
@@ -131,6 +138,7 @@ module bhima_model_record_tb;
                                                / (fits * sum_input_square - sum_input * sum_input) / nominal_gain - 1.0));
         $fdisplay(summary_file, "settled_error_worst_uv = %.4f", worst_error_v * 1e6);
         $fdisplay(summary_file, "settled_error_rms_uv = %.4f", $sqrt(square_error / fits) * 1e6);
+        $fdisplay(summary_file, "ideal_error_worst_mv = %.4f", worst_ideal_error_v * 1e3);
         $fclose(samples_file);
         $fclose(summary_file);
         $finish;

@@ -98,7 +98,7 @@ class NetworkTimeConstants(unittest.TestCase):
 
 
 class Parameters(unittest.TestCase):
-    LOADS = {"en_v": 0.0, "gm_ms": 1.7, "x_ff": 2750.0, "vout_ff": 1500.0, "islew_rise_ua": 100.0,
+    LOADS = {"en_v": 0.0, "gm_ms": 1.7, "x_ff": 2750.0, "vout_ff": 1500.0, "gout_us": 0.5, "islew_rise_ua": 100.0,
              "islew_fall_ua": 110.0}
     BOOSTER = {"unit_f": UNIT, "boost_fraction_rise": 0.9, "boost_fraction_fall": 0.8, "boost_idle_c": 10e-15,
                "boost_delay_s": DELAY, "tau_boost_s": TAU, "boost_on_s": ON, "phase_delay_s": PHASE_DELAY}
@@ -119,6 +119,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["gm_rise_s"], load / (beta * 5 * NS), delta=1e-6)
         self.assertAlmostEqual(found["gm_fall_s"], load / (beta * 4 * NS), delta=1e-6)
         self.assertAlmostEqual(found["islew_fall_a"], 110e-6, delta=1e-9)
+        self.assertAlmostEqual(found["ota_gain"], 3400.0, delta=1e-6)
         self.assertAlmostEqual(found["wake_s"], 240 * NS, delta=1e-12)
 
     def test_connected_booster_fails(self):
@@ -128,6 +129,10 @@ class Parameters(unittest.TestCase):
     def test_loads_below_the_capacitors_fail(self):
         with self.assertRaises(MeasureError):
             self.values(x_ff=2000.0)
+
+    def test_negative_output_conductance_fails(self):
+        with self.assertRaises(MeasureError):
+            self.values(gout_us=-0.5)
 
     def test_wrong_way_slew_fails(self):
         with self.assertRaises(MeasureError):
