@@ -18,7 +18,7 @@ module bhima_model #(
     parameter real gm_fall_s = 2.419e-3,         // the same, falling steps
     parameter real islew_rise_a = 103.4e-6,      // largest output current, VOUT rising
     parameter real islew_fall_a = 106.1e-6,      // largest output current, VOUT falling
-    parameter real ota_gain = 3800.0,            // DC gain, V/V
+    parameter real ota_gain = 29000.0,           // DC gain at mid-range, V/V
 
     // clock drivers
     parameter real phase_delay_s = 2.21e-9,      // PHI2 rising to S3 closing, when C1 starts to discharge

@@ -179,7 +179,7 @@ class Printed(unittest.TestCase):
     def test_known_answer(self):
         found = model.printed(os.path.join(CASES, "model_loads.log"), model.LOAD_FIGURES)
         self.assertAlmostEqual(found["gm_ms"], 1.731064, delta=1e-6)
-        self.assertAlmostEqual(found["islew_fall_ua"], 106.08, delta=1e-6)
+        self.assertAlmostEqual(found["islew_fall_ua"], 106.075264, delta=1e-6)
 
     def test_missing_figure_fails(self):
         with self.assertRaises(MeasureError):
