@@ -21,6 +21,9 @@ NETWORK_LEVELS = (0.9, 0.55, 1.05, 0.55)
 TAIL = (0.002, 0.02)
 TAIL_POINTS = 10
 
+# The slew current is fitted to the time that the unboosted step's error takes from 80% to 40% of the step
+SLEW_SHARES = (0.8, 0.4)
+
 # Figures that the OTA deck prints
 LOAD_FIGURES = ("en_v", "gm_ms", "x_ff", "vout_ff", "gout_us", "islew_rise_ua", "islew_fall_ua")
 
@@ -149,22 +152,71 @@ def linear_time_constant(wave, rise, fall, size):
     return -1 / slope
 
 
+def slew_time(wave, rise, fall, size):
+    """Time in s for a step's error to fall from SLEW_SHARES[0] to SLEW_SHARES[1] of the step's size."""
+    times, vout = wave["time"], wave["vout"]
+    final = settle.value_at(times, vout, fall - settle.FINAL_LEAD)
+    window = [(time, abs(value - final)) for time, value in zip(times, vout) if rise < time < fall]
+    moments = []
+    for share in SLEW_SHARES:
+        later = [index for index in range(1, len(window))
+                 if window[index - 1][1] > share * size >= window[index][1]]
+        if not later:
+            raise MeasureError(f"the step at {rise * 1e9:.1f} ns never passes {share * 100:g}% of its size")
+        (earlier_time, earlier_error), (time, error) = window[later[-1] - 1], window[later[-1]]
+        moments.append(earlier_time + (earlier_error - share * size) / (earlier_error - error) * (time - earlier_time))
+    return moments[1] - moments[0]
+
+
+def slew_sharpness(time, tau, size):
+    """a in i = islew tanh(a e), from the time that the error takes between the two shares of the step.
+
+    With dv/dt = islew tanh(a e)/C and tau = C/(a islew), that time is tau ln[sinh(a e1)/sinh(a e2)], which grows
+    from tau ln(e1/e2) for a linear OTA without bound as a grows, so a is found by bisection."""
+    high, low = (share * size for share in SLEW_SHARES)
+    linear = tau * math.log(high / low)
+    if not time > linear:
+        raise MeasureError(f"the step crosses its slewing window in {time * 1e9:.3g} ns, no slower than a linear "
+                           f"OTA ({linear * 1e9:.3g} ns)")
+
+    def crossing(sharpness):
+        return tau * (math.log(math.sinh(sharpness * high) / math.sinh(sharpness * low)))
+
+    lower, upper = 1e-3 / size, 1.0 / size
+    while crossing(upper) < time:
+        upper *= 2
+        if upper > 1e4 / size:
+            raise MeasureError("the step's slewing window is too slow for any slew current")
+    for _ in range(100):
+        middle = (lower + upper) / 2
+        lower, upper = (middle, upper) if crossing(middle) < time else (lower, middle)
+    return (lower + upper) / 2
+
+
 def network_time_constants(wave):
-    """Linear time constants of the unboosted network's 0.5 V rising and falling steps."""
+    """Linear time constants of the unboosted network's 0.5 V rising and falling steps, and the sharpness a of
+    the tanh law that gives each step's slewing time."""
     steps, reason = settle.integrator_steps(wave, NETWORK_LEVELS)
     if steps is None:
         raise MeasureError(reason)
     found = {}
     for step in steps[:-1]:
         if abs(abs(step.intended) - 0.5) < 1e-9:
-            name = "tau_rise_s" if step.intended > 0 else "tau_fall_s"
-            found[name] = linear_time_constant(wave, step.rise, step.fall, abs(step.intended))
+            direction = "rise" if step.intended > 0 else "fall"
+            size = abs(step.intended)
+            tau = linear_time_constant(wave, step.rise, step.fall, size)
+            found[f"tau_{direction}_s"] = tau
+            found[f"slew_{direction}_s"] = slew_time(wave, step.rise, step.fall, size)
+            found[f"sharpness_{direction}"] = slew_sharpness(found[f"slew_{direction}_s"], tau, size)
     return found
 
 
 def parameters(loads, booster, network, wake_ns, vdd):
     """The model's parameters from the block runs. loads holds the figures of the OTA deck, booster those of
-    booster_parameters, network the time constants and wake_ns the bias restart."""
+    booster_parameters, network those of network_time_constants and wake_ns the bias restart.
+
+    The slew currents are those that give the unboosted network's slewing time with its linear time constant.
+    The OTA deck's operating points give larger ones, which the running macro never reaches."""
     if loads["en_v"] > vdd / 2:
         raise MeasureError("the booster's outputs are connected in the OTA deck")
     unit = booster["unit_f"]
@@ -187,8 +239,8 @@ def parameters(loads, booster, network, wake_ns, vdd):
         "cload_f": cload,
         "gm_rise_s": load / (beta * network["tau_rise_s"]),
         "gm_fall_s": load / (beta * network["tau_fall_s"]),
-        "islew_rise_a": loads["islew_rise_ua"] * 1e-6,
-        "islew_fall_a": loads["islew_fall_ua"] * 1e-6,
+        "islew_rise_a": load / (network["tau_rise_s"] * network["sharpness_rise"]),
+        "islew_fall_a": load / (network["tau_fall_s"] * network["sharpness_fall"]),
         "ota_gain": loads["gm_ms"] * 1e-3 / (loads["gout_us"] * 1e-6),
         "phase_delay_s": booster["phase_delay_s"],
         "wake_s": wake_ns * 1e-9,
@@ -238,6 +290,10 @@ def figures_of(values, loads, network):
         "tau_fall_ns": network["tau_fall_s"] * 1e9,
         "islew_rise_ua": values["islew_rise_a"] * 1e6,
         "islew_fall_ua": values["islew_fall_a"] * 1e6,
+        "islew_dc_rise_ua": loads["islew_rise_ua"],
+        "islew_dc_fall_ua": loads["islew_fall_ua"],
+        "slew_rise_ns": network["slew_rise_s"] * 1e9,
+        "slew_fall_ns": network["slew_fall_s"] * 1e9,
         "ota_gain_db": 20 * math.log10(values["ota_gain"]),
         "boost_rise_pct": values["boost_fraction_rise"] * 100,
         "boost_fall_pct": values["boost_fraction_fall"] * 100,

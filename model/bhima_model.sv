@@ -16,8 +16,8 @@ module bhima_model #(
     // OTA
     parameter real gm_rise_s = 1.909e-3,         // transconductance of the linear settling, rising steps
     parameter real gm_fall_s = 2.419e-3,         // the same, falling steps
-    parameter real islew_rise_a = 103.4e-6,      // largest output current, VOUT rising
-    parameter real islew_fall_a = 106.1e-6,      // largest output current, VOUT falling
+    parameter real islew_rise_a = 85.3e-6,       // largest output current, VOUT rising
+    parameter real islew_fall_a = 92.9e-6,       // largest output current, VOUT falling
     parameter real ota_gain = 29000.0,           // DC gain at mid-range, V/V
 
     // clock drivers

@@ -2,7 +2,7 @@ import math
 import os
 import unittest
 
-from measure import boost, model
+from measure import boost, model, settle
 from measure.waves import MeasureError
 from tests.test_settle import integrator_wave
 
@@ -84,12 +84,31 @@ class ExponentialFit(unittest.TestCase):
             model.exponential_fit(times, [-1e-15 * index for index in range(100)])
 
 
+def tanh_wave(levels, taus, sharpness):
+    """integrator_wave with each step's error following the tanh law, sinh(a e) = sinh(a e0) exp(-t/tau)."""
+    wave = integrator_wave(levels, taus)
+    rises = [rise for rise, _ in settle.windows(wave["time"], wave["phi2"], 0.9)]
+    rises = [rise for rise in rises if rise > settle.crossings(wave["time"], wave["ready"], 0.9, True)[0]]
+    targets = [levels[0]] + list(levels[1:]) + [levels[-1]]
+    for index, time in enumerate(wave["time"]):
+        done = [number for number, rise in enumerate(rises) if time >= rise]
+        if done:
+            number = done[-1]
+            start, target = targets[number], targets[number + 1]
+            since = time - rises[number]
+            error = math.asinh(math.sinh(sharpness * (start - target)) * math.exp(-since / taus[number])) / sharpness
+            wave["vout"][index] = target + error
+    return wave
+
+
 class NetworkTimeConstants(unittest.TestCase):
     def test_known_answer_both_ways(self):
-        wave = integrator_wave(model.NETWORK_LEVELS, [4 * NS, 5 * NS, 3 * NS, 4 * NS])
+        wave = tanh_wave(model.NETWORK_LEVELS, [4 * NS, 5 * NS, 3 * NS, 4 * NS], 6.0)
         found = model.network_time_constants(wave)
         self.assertAlmostEqual(found["tau_rise_s"], 5 * NS, delta=0.02 * 5 * NS)
         self.assertAlmostEqual(found["tau_fall_s"], 3 * NS, delta=0.02 * 3 * NS)
+        self.assertAlmostEqual(found["sharpness_rise"], 6.0, delta=0.1)
+        self.assertAlmostEqual(found["sharpness_fall"], 6.0, delta=0.1)
 
     def test_stuck_output_fails(self):
         wave = integrator_wave(model.NETWORK_LEVELS, [4 * NS] * 4, gain=0.0)
@@ -97,12 +116,36 @@ class NetworkTimeConstants(unittest.TestCase):
             model.network_time_constants(wave)
 
 
+class SlewSharpness(unittest.TestCase):
+    def window(self, sharpness, tau):
+        return tau * math.log(math.sinh(sharpness * 0.4) / math.sinh(sharpness * 0.2))
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(model.slew_sharpness(self.window(4.0, 5 * NS), 5 * NS, 0.5), 4.0, delta=1e-4)
+
+    def test_twice_the_sharpness_reads_twice(self):
+        self.assertAlmostEqual(model.slew_sharpness(self.window(8.0, 5 * NS), 5 * NS, 0.5), 8.0, delta=1e-4)
+
+    def test_faster_than_linear_fails(self):
+        with self.assertRaises(MeasureError):
+            model.slew_sharpness(5 * NS * math.log(2) * 0.9, 5 * NS, 0.5)
+
+
+class SlewTime(unittest.TestCase):
+    def test_known_answer(self):
+        wave = integrator_wave(model.NETWORK_LEVELS, [4 * NS, 5 * NS, 3 * NS, 4 * NS])
+        steps, _ = settle.integrator_steps(wave, model.NETWORK_LEVELS)
+        found = model.slew_time(wave, steps[1].rise, steps[1].fall, 0.5)
+        self.assertAlmostEqual(found, 5 * NS * math.log(2), delta=0.02 * 5 * NS * math.log(2))
+
+
 class Parameters(unittest.TestCase):
     LOADS = {"en_v": 0.0, "gm_ms": 1.7, "x_ff": 2750.0, "vout_ff": 1500.0, "gout_us": 0.5, "islew_rise_ua": 100.0,
              "islew_fall_ua": 110.0}
     BOOSTER = {"unit_f": UNIT, "boost_fraction_rise": 0.9, "boost_fraction_fall": 0.8, "boost_idle_c": 10e-15,
                "boost_delay_s": DELAY, "tau_boost_s": TAU, "boost_on_s": ON, "phase_delay_s": PHASE_DELAY}
-    NETWORK = {"tau_rise_s": 5 * NS, "tau_fall_s": 4 * NS}
+    NETWORK = {"tau_rise_s": 5 * NS, "tau_fall_s": 4 * NS, "slew_rise_s": 5 * NS, "slew_fall_s": 4.5 * NS,
+               "sharpness_rise": 4.0, "sharpness_fall": 5.0}
 
     def values(self, **loads):
         return model.parameters(self.LOADS | loads, self.BOOSTER, self.NETWORK, 240.0, 1.8)
@@ -118,7 +161,8 @@ class Parameters(unittest.TestCase):
         load = 1e-12 + 0.5e-12 * (1 - beta)
         self.assertAlmostEqual(found["gm_rise_s"], load / (beta * 5 * NS), delta=1e-6)
         self.assertAlmostEqual(found["gm_fall_s"], load / (beta * 4 * NS), delta=1e-6)
-        self.assertAlmostEqual(found["islew_fall_a"], 110e-6, delta=1e-9)
+        self.assertAlmostEqual(found["islew_rise_a"], load / (5 * NS * 4.0), delta=1e-9)
+        self.assertAlmostEqual(found["islew_fall_a"], load / (4 * NS * 5.0), delta=1e-9)
         self.assertAlmostEqual(found["ota_gain"], 3400.0, delta=1e-6)
         self.assertAlmostEqual(found["wake_s"], 240 * NS, delta=1e-12)
 
