@@ -93,7 +93,7 @@ crossings: build
 # periods that the deck simulates. The model's linear steps are long here, which moves no sample.
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RECORD_CYCLES := 50000
-TOP_DECK_SECONDS := 540
+TOP_DECK_SECONDS := 435
 TOP_DECK_CYCLES := 16.1
 
 record:

@@ -126,6 +126,35 @@ The booster is drawn by `layout/booster.tcl` in the same manner, in bands of row
 
 Each leaf's sheet `xschem/<block>.sch` is typed out by its script, which holds the sizes and the reason for each. Edit the script and run it, never the sheet; `tests/test_schematics.py` fails when the two differ. The benches are plain ngspice decks in `bench/`, and the figures that ngspice's own `meas` cannot give are computed by the Python package `measure/`, which has its own tests.
 
+## Model
+
+`model/bhima_model.sv` is a timed real-number model of `bhima` for Icarus, with the ports VIN, VCM, PHI1, PHI2, PD, VOUT and READY. IBIAS and the supplies are left out, so the model assumes a bias current of 10 uA and a supply inside its range. The model holds the sequencer's own RTL (`rtl/seq.sv`, with the kit's functional model of the clock-gating cell), so READY and RST follow the real count from PD falling. In phi1 the input is sampled. When S3 closes after PHI2 rises, C1's charge kicks VOUT away from its new final value, the booster injects its share of C1·(VIN - VCM) as a delayed exponential until its outputs turn off, and the OTA drives the effective load with a tanh law that slews at its slew current and settles with its closed-loop time constant. VOUT is stepped every 0.1 ns by the midpoint rule while the booster runs or the OTA slews, and by the exact exponential once the OTA is linear. The settled value takes the OTA's finite gain into account. VOUT holds while PD is high and goes to VCM while RST is high.
+
+Every parameter is a physical quantity with its unit in its name, and the defaults are the tt values below. The `model` bench sets them at its corner from its own block runs: the `boost` deck for the booster's charge, delay, time constant, on-time and idle charge, C1's unit and the S3 delay, an OTA deck (`bench/model_ota.sp`) for the capacitance at x and VOUT and the gain, an unboosted copy of the core (`bench/model_network.sp`) for the linear time constant and the slewing time of a rising and a falling 0.5 V step, and `bias_start` for the bias restart. It then runs the model and the transistors of `top` on the same sequence and compares the settling of the four 0.5 V steps. Because the unboosted network's tail decays faster on falling steps, the model keeps one effective transconductance and one slew current for each direction, and each slew current is the one that gives the network's time from 80% to 40% of the step's error with the tanh law.
+
+The model's parameters at tt, from `signoff sim` of `model` at tt at commit 9598d5d on the schematic with the extracted OTA and booster:
+
+| Parameter | Value | Source |
+|---|---|---|
+| `c1_f`, `ci_f` | 1989 fF, 497 fF | eight and two MIM units, from the `boost` deck's probe unit |
+| `cx_f` | 482 fF | OTA deck, x's capacitance less C1 and CI |
+| `cload_f` | 1193 fF | OTA deck, VOUT's capacitance less CI, with the 0.5 pF load |
+| `gm_rise_s`, `gm_fall_s` | 1.91 mS, 2.42 mS | unboosted network, tails of 5.03 ns and 3.97 ns (the OTA deck's small-signal gm is 1.73 mS) |
+| `islew_rise_a`, `islew_fall_a` | 85.3 uA, 92.9 uA | unboosted network, slewing in 4.78 ns and 4.10 ns (103 uA and 106 uA at the OTA deck's operating points) |
+| `ota_gain` | 89.3 dB | OTA deck, gm over the output conductance at 1 kHz, VOUT at 0.9 V |
+| `phase_delay_s` | 2.21 ns | `boost` deck, PHI2 to S3 closing |
+| `boost_fraction_rise`, `boost_fraction_fall` | 88.3%, 94.1% | `boost` deck, net of the idle phase |
+| `boost_idle_c` | 12.1 fC | `boost` deck, zero input |
+| `boost_delay_s`, `tau_boost_s` | 3.13 ns, 5.36 ns | `boost` deck, exponential fitted up to turn-off |
+| `boost_on_s` | 12.28 ns | `boost` deck, PHI2 to the outputs turning off |
+| `wake_s` | 224 ns | `bias_start` |
+
+Settling of the worst 0.5 V step on the model and on the transistors of `top`'s sequence, from `signoff sim` of `model` at each corner at commit 9598d5d. The locked row `model_agreement` holds `settle_err_pct`, the largest step-by-step difference, to 10% at tt.
+
+CORNER_TABLE
+
+`make record` runs the model alone for 50000 cycles of a seeded random input and 50000 cycles of a sine, and writes each settled sample and a summary (gain, settled error, error against an ideal integrator, READY latency) under `build/record/`. In a run at commit 9598d5d the 100000 cycles took 155 s, 644 cycles a second, against 27.0 s for one transistor cycle (the top deck's 435 s for 16.1 PHI periods in the tt run above), so the model runs about 17400 times faster. It gave a gain of 3.9991 (-0.024% from the OTA's finite gain), a worst settled error of 0.008 uV against the model's own final value, a worst error of 3.1 mV against an ideal integrator of gain 4, and READY 1460 ns after PD falls. The planted fault `tests/faults/short_timeout.patch` draws the booster timeout's gate capacitor 0.7 um long, which ends each boost about 2 ns after PHI2. It moves the model's on-time and charge share, and `booster_charge_up` catches it (2.1% at tt and 2.4% at ss_cold in `signoff sim` of `boost` on a patched copy).
+
 ## Building and testing
 
 The project needs the machine's `signoff` command, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS is a sign-off. It also needs ngspice, xschem, Yosys with `read_slang`, Python 3 and the sky130A kit under `PDK_ROOT`.
@@ -135,6 +164,7 @@ The project needs the machine's `signoff` command, the project's sign-off tool, 
 | `make build` | Netlists the five leaf sheets, synthesises the sequencer to SPICE and draws the OTA's and the booster's layouts |
 | `make png` | Draws `doc/ota_layout.png` and `doc/booster_layout.png` from the layouts |
 | `make sim` | Builds, then runs `top` at tt and prints its figures |
+| `make record` | Runs the model's long record and prints its summary and speed |
 | `make test` | What CI runs: builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
 `.ci/run` installs what the build needs and calls `make test`.

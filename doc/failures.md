@@ -151,3 +151,7 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 **One OTA time constant for both directions.** The first model used the OTA's small-signal transconductance from the AC deck (1.73 mS at tt) for every step, and no delay before C1's charge arrives. Against the transistor waveform of `top` in the CI run of commit 5846c7b at tt, its rising steps settled 9% early and its falling steps 15% late. The unboosted network's tails decay with 5.0 ns on a rising step and 4.0 ns on a falling one, which no single transconductance gives, and C1 starts to discharge only when S3 closes, 2.2 ns after PHI2 rises. Fix: the model takes one effective transconductance for each direction from the tails of the unboosted network's two 0.5 V steps, and waits for S3. In that CI run, the model with its booster off then settled within 1% of the unboosted macro of `unboost` on each 0.5 V step, and the boosted model within 4.3% of `top`.
 
 **Slew currents lost between operating points.** The OTA deck set each slew current with `let` after a second `op`, and ngspice keeps a `let` vector in the plot that was current when it was made, so the later `print` found neither and the bench stopped. Fix: each current is printed straight after its own operating point. A DC sweep of x with 401 points had taken 6.4 minutes at tt, because every point restarted gmin stepping, so two operating points replace it.
+
+**Slew currents from operating points.** The OTA deck's two operating points, with x held 0.3 V from VCM and VOUT on a source, gave slew currents of 103 uA and 106 uA at tt and 107 uA and 112 uA at ff_hot, which the running macro never reaches. With them the model settled the falling steps at ff_hot in 20.6 ns against 27.5 ns and 28.1 ns on the transistors, and `settle_err_pct` was 26.7% at ff_hot (`signoff sim` of `model`). Fix: each slew current is the one that, with the tanh law and the direction's linear time constant, gives the unboosted network's time from 80% to 40% of the step's error. At tt that is 85 uA and 93 uA. In scratch runs of the model on the block decks and `top` waveforms of those `signoff sim` runs, the agreement moved from 4.4% to 1.2% at tt, 26.7% to 14.6% at ff_hot and 6.3% to 4.2% at ss_hot, but from 3.9% to 4.3% at ss_cold, the wrong way.
+
+**Rising steps near the top of the range (open).** The model takes one time constant for rising steps from the unboosted network's step to 1.05 V, and uses it for the step to 1.25 V too. The transistors settle the step to 1.25 V later, 51.4 ns against 49.5 ns at ss_hot, so the model's agreement there is 6.3% where it is 4.4% at tt and 3.9% at ss_cold (`signoff sim` of `model` at each corner). The model is early on nearly every boosted step, by up to 3.3 ns, while at tt it followed the unboosted macro within 1%, so part of the difference is the booster's charge in the running macro against the `boost` deck, whose VOUT is held at 0.9 V.
