@@ -151,7 +151,14 @@ The model's parameters at tt, from `signoff sim` of `model` at tt at commit 9598
 
 Settling of the worst 0.5 V step on the model and on the transistors of `top`'s sequence, from `signoff sim` of `model` at each corner at commit 9598d5d. The locked row `model_agreement` holds `settle_err_pct`, the largest step-by-step difference, to 10% at tt.
 
-CORNER_TABLE
+| Corner | Model | Transistors | `settle_err_pct` | Model and transistors, each step in order | Bench time |
+|---|---|---|---|---|---|
+| tt | 35.53 ns | 35.43 ns | 1.2% | 35.53/35.15, 28.64/28.66, 35.53/35.43, 28.64/28.98 ns | 7.3 min |
+| ss_cold | 43.98 ns | 45.08 ns | 4.3% | 43.98/44.23, 40.29/42.05, 43.98/45.08, 40.29/42.09 ns | 6.1 min |
+| ss_hot | 49.30 ns | 51.43 ns | 4.2% | 49.30/49.51, 47.79/48.11, 49.30/51.43, 47.79/47.98 ns | 7.3 min |
+| ff_hot | 32.08 ns | 34.27 ns | 14.6% | 32.08/33.58, 23.97/27.53, 32.08/34.27, 23.97/28.09 ns | 6.4 min |
+
+The row is met at tt. At ff_hot the model settles the falling steps too early, because the booster delivers less in the running macro than in its own deck, as the model's failures record. The model's READY comes 1460 ns after PD falls at every corner, and the transistors' within 1 ns of it.
 
 `make record` runs the model alone for 50000 cycles of a seeded random input and 50000 cycles of a sine, and writes each settled sample and a summary (gain, settled error, error against an ideal integrator, READY latency) under `build/record/`. In a run at commit 9598d5d the 100000 cycles took 155 s, 644 cycles a second, against 27.0 s for one transistor cycle (the top deck's 435 s for 16.1 PHI periods in the tt run above), so the model runs about 17400 times faster. It gave a gain of 3.9991 (-0.024% from the OTA's finite gain), a worst settled error of 0.008 uV against the model's own final value, a worst error of 3.1 mV against an ideal integrator of gain 4, and READY 1460 ns after PD falls. The planted fault `tests/faults/short_timeout.patch` draws the booster timeout's gate capacitor 0.7 um long, which ends each boost about 2 ns after PHI2. It moves the model's on-time and charge share, and `booster_charge_up` catches it (2.1% at tt and 2.4% at ss_cold in `signoff sim` of `boost` on a patched copy).
 

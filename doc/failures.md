@@ -154,4 +154,6 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Slew currents from operating points.** The OTA deck's two operating points, with x held 0.3 V from VCM and VOUT on a source, gave slew currents of 103 uA and 106 uA at tt and 107 uA and 112 uA at ff_hot, which the running macro never reaches. With them the model settled the falling steps at ff_hot in 20.6 ns against 27.5 ns and 28.1 ns on the transistors, and `settle_err_pct` was 26.7% at ff_hot (`signoff sim` of `model`). Fix: each slew current is the one that, with the tanh law and the direction's linear time constant, gives the unboosted network's time from 80% to 40% of the step's error. At tt that is 85 uA and 93 uA. In scratch runs of the model on the block decks and `top` waveforms of those `signoff sim` runs, the agreement moved from 4.4% to 1.2% at tt, 26.7% to 14.6% at ff_hot and 6.3% to 4.2% at ss_hot, but from 3.9% to 4.3% at ss_cold, the wrong way.
 
-**Rising steps near the top of the range (open).** The model takes one time constant for rising steps from the unboosted network's step to 1.05 V, and uses it for the step to 1.25 V too. The transistors settle the step to 1.25 V later, 51.4 ns against 49.5 ns at ss_hot, so the model's agreement there is 6.3% where it is 4.4% at tt and 3.9% at ss_cold (`signoff sim` of `model` at each corner). The model is early on nearly every boosted step, by up to 3.3 ns, while at tt it followed the unboosted macro within 1%, so part of the difference is the booster's charge in the running macro against the `boost` deck, whose VOUT is held at 0.9 V.
+**Rising steps near the top of the range (open).** The model takes one time constant and slew current for rising steps from the unboosted network's step to 1.05 V, and uses them for the step to 1.25 V too. The transistors settle the step to 1.25 V later, 51.4 ns against 49.5 ns at ss_hot, while the model gives 49.3 ns for both, so its agreement there is 4.2% where the step to 1.05 V alone would give 0.4% (`signoff sim` of `model` at ss_hot at commit 9598d5d).
+
+**Booster charge at ff_hot (open).** At ff_hot the model settles the falling steps in 24.0 ns against 27.5 ns and 28.1 ns on the transistors, and `settle_err_pct` is 14.6% (`signoff sim` of `model` at ff_hot at commit 9598d5d). The locked row holds the agreement at tt only, where it is 1.2%. In the `top` waveform of that run, VOUT falls at about 60 mV/ns from 3 ns to 8 ns after PHI2, against about 50 mV/ns in the unboosted network, so the booster adds about 15 uA, while the `boost` deck, whose VOUT is held at 0.9 V, delivers 96% of C1 times the step within its 13.3 ns on-time at ff_hot. The booster's charge in the running macro, where VOUT moves by 0.5 V during the boost, is therefore smaller and later than in its own deck at that corner, and a model parameter taken from the `boost` deck cannot show it.
