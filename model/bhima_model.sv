@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // Timed real-number model of the integrator macro bhima, with the wake-up sequencer's own RTL inside.
-// In phi1 the input is sampled. At phi2's rising edge C1's charge kicks VOUT away from its new final
-// value, the booster injects its share of C1*(VIN - VCM) as a decaying exponential until its outputs
-// turn off, and the OTA drives the effective load with a tanh law that slews at its slew current and
-// settles with its closed-loop time constant. VOUT is stepped every step_s, holds while PD is high,
+// In phi1 the input is sampled. Once S3 closes after PHI2 rises, C1's charge kicks VOUT away from its
+// new final value, the booster injects its share of C1*(VIN - VCM) as a delayed exponential until its
+// outputs turn off, and the OTA drives the effective load with a tanh law that slews at its slew current
+// and settles with its closed-loop time constant. VOUT is stepped every step_s, holds while PD is high,
 // and goes to VCM while RST is high.
 module bhima_model #(
     // capacitors
