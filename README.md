@@ -49,7 +49,7 @@ Every figure in this section comes from the CI run of commit 5846c7b (`.ci/run` 
 | `wake`, PD falling to READY | at most 2000 ns | 1461.0 ns | ss_cold | extracted OTA and booster | met |
 | `wake_settled`, first step after READY | at most 60 ns | 47.8 ns | ss_hot | extracted OTA and booster | met |
 | `ready_at_reset_level`, VOUT against VCM at READY | at most 10 mV | 0.89 mV | tt | extracted OTA and booster | met |
-| `bias_start`, bias settled after PD falls | at most 300 ns | 239.5 ns | ss_hot | extracted OTA and booster | met |
+| `bias_start`, bias settled after PD falls | at most 300 ns | 239.5 ns | ss_hot | extracted OTA | met |
 | `booster_release`, booster off after PHI2 rises | at most 40 ns | 14.7 ns | ss_cold | extracted OTA and booster | met |
 | `booster_release_mismatch`, the same over 30 seeds | at most 40 ns | 16.9 ns | ss_cold, seed 11 | extracted OTA and booster | met |
 | `booster_benefit`, `gain_ns` of `unboost` | at least 0 ns | 2.52 ns | ss_cold | extracted OTA and booster | met |
@@ -176,9 +176,10 @@ The project needs the machine's `signoff` command, the project's sign-off tool, 
 | `make png` | Draws `doc/ota_layout.png` and `doc/booster_layout.png` from the layouts |
 | `make sim` | Builds, then runs `top` at tt and prints its figures |
 | `make record` | Runs the model's long record and prints its summary and speed |
+| `make datasheet` | Draws the datasheet's plots into `doc/` from a signoff run's data files, by default CI's own under `build/signoff` |
 | `make test` | What CI runs: builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the unit tests |
 
-`.ci/run` installs what the build needs and calls `make test`.
+`.ci/run` installs what the build needs, calls `make test`, and then `make datasheet`, which checks that the plots can be drawn from the run's own data.
 
 ## Run times
 
