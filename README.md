@@ -29,7 +29,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the place to start when 
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 5846c7b (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`). Each is the worst over the corners that its row names. The source column names the blocks that are extracted layouts, capacitance only. The other blocks are schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold. `signoff/ota.toml` gives the drawn OTA's gain as 71.6 dB at ss_hot, and `signoff/booster.toml` the drawn booster's zero-input charge as +21.6 fC at ff_hot, both met. The planted fault that draws C2 as two units is caught by `booster_time_constant`, and the one that wires an OTA source unit to the wrong folding node by LVS.
+Every figure in this section comes from the CI run of commit 5c84de2 (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`). Each is the worst over the corners that its row names. The source column names the blocks that are extracted layouts, capacitance only. The other blocks are schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following the process. The mismatch rows run 30 fixed seeds at ss_cold. `signoff/ota.toml` gives the drawn OTA's gain as 71.6 dB at ss_hot, and `signoff/booster.toml` the drawn booster's zero-input charge as +21.6 fC at ff_hot, both met. The planted fault that draws C2 as two units is caught by `booster_time_constant`, the one that draws the booster timeout's gate capacitor a tenth of its length by `booster_charge_up`, the one that raises READY one count early by `sequencer_bench`, and the one that wires an OTA source unit to the wrong folding node by LVS.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure in this section comes from the CI run of commit 5846c7b (`.ci/run` 
 | `bias_start`, bias settled after PD falls | at most 300 ns | 239.5 ns | ss_hot | extracted OTA | met |
 | `booster_release`, booster off after PHI2 rises | at most 40 ns | 14.7 ns | ss_cold | extracted OTA and booster | met |
 | `booster_release_mismatch`, the same over 30 seeds | at most 40 ns | 16.9 ns | ss_cold, seed 11 | extracted OTA and booster | met |
-| `booster_benefit`, `gain_ns` of `unboost` | at least 0 ns | 2.52 ns | ss_cold | extracted OTA and booster | met |
+| `booster_benefit`, `gain_ns` of `unboost` | at least 0 ns | 2.51 ns | ss_cold | extracted OTA and booster | met |
 | `booster_share` (stretch), booster charge over C1 times the input step | at least 70% | 89.7% | tt | extracted booster | met |
 | `booster_idle_charge`, zero-input charge | -25 fC to 25 fC | +21.8 fC | ss_hot | extracted booster | met |
 | `booster_charge_up`, rising step's charge | 60% to 110% | 101.5% | ff_hot | extracted booster | met |
@@ -60,15 +60,21 @@ Every figure in this section comes from the CI run of commit 5846c7b (`.ci/run` 
 | `booster_saturation`, lowest margin of M1 to M4 and the feed | at least 0 mV | 47.0 mV | ff_hot | extracted booster | met |
 | `booster_time_constant`, `tau_ratio` | 0.8 to 1.25 | 0.87 | ss_cold | extracted booster | met |
 | `booster_detector`, detector ends the 0.5 V step's boost | 1 | 0 | every corner | extracted booster | missed, pending |
+| `model_agreement`, model settling against the transistors | at most 10% | 1.16% | tt | model, and extracted OTA and booster | met |
+| `sequencer_bench`, failed checks around the model | 0 | 0 | no corner | RTL in the model | met |
+| `sequencer_reset`, unknown RST or READY after PD in Icarus | 0 | 0 | no corner | RTL and synthesised netlist | met |
+| `flow_violations`, routed sequencer | 0 | 0 | no corner | OpenROAD flow | met |
+| `flow_slack_slow`, worst slack with a 5% derate | at least 0 ns | 1.54 ns | ss_n40C_1v60 library | OpenROAD flow | met |
+| `flow_slack_fast`, worst slack with a 5% derate | at least 0 ns | 0.51 ns | ff_100C_1v95 library | OpenROAD flow | met |
 
-The rows of the model, the sequencer's benches and the flow have no bench yet and stand in `signoff/pending`, with `booster_detector`.
+`booster_detector` is the only row missed, and it stands in `signoff/pending`.
 
 `top` at each corner, with the idle drift per cycle that the settling guard takes off and the input-referred offset that it implies (the drift over the gain of 4), and the booster's benefit from `unboost`:
 
 | Corner | `settle_rise_ns` | `settle_fall_ns` | `drift_mv` | Offset | Unboosted | `gain_ns` | Share of `tau_lin_ns` |
 |---|---|---|---|---|---|---|---|
 | tt | 35.4 ns | 29.0 ns | -7.0 mV | -1.8 mV | 39.2 ns | 3.66 ns | 0.72 |
-| ss_cold | 45.1 ns | 42.1 ns | -8.9 mV | -2.2 mV | 47.6 ns | 2.52 ns | 0.42 |
+| ss_cold | 45.1 ns | 42.1 ns | -8.9 mV | -2.2 mV | 47.6 ns | 2.51 ns | 0.42 |
 | ss_hot | 51.4 ns | 48.1 ns | 1.6 mV | 0.4 mV | 55.0 ns | 3.62 ns | 0.51 |
 | ff_hot | 34.3 ns | 28.1 ns | -4.5 mV | -1.1 mV | 38.2 ns | 3.92 ns | 0.83 |
 
@@ -153,7 +159,7 @@ The model's parameters at tt, from `signoff sim` of `model` at tt at commit 9598
 | `boost_on_s` | 12.28 ns | `boost` deck, PHI2 to the outputs turning off |
 | `wake_s` | 224 ns | `bias_start` |
 
-Settling of the worst 0.5 V step on the model and on the transistors of `top`'s sequence, from `signoff sim` of `model` at each corner at commit 9598d5d. The locked row `model_agreement` holds `settle_err_pct`, the largest step-by-step difference, to 10% at tt.
+Settling of the worst 0.5 V step on the model and on the transistors of `top`'s sequence, from `signoff sim` of `model` at each corner at commit 9598d5d (the CI run of 5c84de2 runs it at tt and gives the same figures). The locked row `model_agreement` holds `settle_err_pct`, the largest step-by-step difference, to 10% at tt.
 
 | Corner | Model | Transistors | `settle_err_pct` | Model and transistors, each step in order | Bench time |
 |---|---|---|---|---|---|
@@ -183,18 +189,18 @@ The project needs the machine's `signoff` command, the project's sign-off tool, 
 
 ## Run times
 
-The CI run of commit 5846c7b took 48.5 minutes on this machine (8 cores, one ngspice thread a run), with 327 minutes of CPU.
+The CI run of commit 5c84de2 took 45.3 minutes on this machine (8 cores, one ngspice thread a run), with 300 minutes of CPU.
 
 | Part | Wall time |
 |---|---|
 | `make build`, sheets, sequencer and both layouts | 11 s |
-| `signoff run signoff/bhima.toml`, every bench at every corner and the planted fault | 2747 s, of which the rows took 2563 s and the fault 183 s |
-| `signoff run signoff/booster.toml` | 67 s |
-| `signoff run signoff/ota.toml` | 79 s |
+| `signoff run signoff/bhima.toml`, every bench at every corner and the three planted faults | 2544 s, of which the rows took 2210 s and the faults 334 s |
+| `signoff run signoff/booster.toml` | 71 s |
+| `signoff run signoff/ota.toml` | 68 s |
 | Unit tests | 5 s |
 
 `unboost` is the longest bench, at about half an hour with its four corners side by side. The 30 `mc` samples run at reltol 1e-5, which resolves the 20 uV band of the small step: two seeds at reltol 1e-5 and 1e-6 agreed within 0.014 ns.
 
 ## Open items
 
-`signoff/pending` lists every row that is missed or has no bench yet, and every part not built yet: the model, the sequencer's benches, the OpenROAD flow, the planted faults of the model and the sequencer, a DONE detector that trips, a booster within its area budget, and the runs at the crossings of the specification's ranges on the reworked booster. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.
+`signoff/pending` lists what is still open: a DONE detector that trips, a booster within its area budget, and the misses at the crossings of the specification's ranges on the reworked booster. Note that the model agrees with the transistors within 4.3% at ss_cold and ss_hot but only within 14.6% at ff_hot, where the locked row does not apply. `doc/failures.md` records each design failure met so far, and `doc/design_review.rst` the review of the plan with the test that covers each finding.

@@ -27,7 +27,7 @@ The plot shows PD, READY, VOUT and the supply current of `top` at tt, from PD fa
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 5846c7b (`signoff run` on each configuration in `signoff/`), unless it names another run. Each is the worst over the corners that its row names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the resistors and capacitors following the process, and the mismatch rows run 30 fixed seeds at ss_cold. The OTA and the booster are drawn, and every bench that instantiates them simulates their extracted layouts (capacitance only). The other blocks (bias, scnet, clkdrv and the synthesised sequencer) are schematics with estimated wire loads. The source column names the blocks that are extracted in the row's bench.
+Every figure in this section comes from the CI run of commit 5c84de2 (`signoff run` on each configuration in `signoff/`), unless it names another run. Each is the worst over the corners that its row names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the resistors and capacitors following the process, and the mismatch rows run 30 fixed seeds at ss_cold. The OTA and the booster are drawn, and every bench that instantiates them simulates their extracted layouts (capacitance only). The other blocks (bias, scnet, clkdrv and the synthesised sequencer) are schematics with estimated wire loads. The source column names the blocks that are extracted in the row's bench.
 
 ### Rows
 
@@ -54,7 +54,7 @@ Every figure in this section comes from the CI run of commit 5846c7b (`signoff r
 | `bias_start`, bias settled after PD falls | at most 300 ns | 239.5 ns | ss_hot | extracted OTA | met |
 | `booster_release`, booster off after PHI2 rises | at most 40 ns | 14.7 ns | ss_cold | extracted OTA and booster | met |
 | `booster_release_mismatch`, the same over 30 seeds | at most 40 ns | 16.9 ns | ss_cold, seed 11 | extracted OTA and booster | met |
-| `booster_benefit`, `gain_ns` of `unboost` | at least 0 ns | 2.52 ns | ss_cold | extracted OTA and booster | met |
+| `booster_benefit`, `gain_ns` of `unboost` | at least 0 ns | 2.51 ns | ss_cold | extracted OTA and booster | met |
 | `booster_share` (stretch), booster charge over C1·ΔVIN | at least 70% | 89.7% | tt | extracted booster | met |
 | `booster_idle_charge`, zero-input charge | -25 fC to 25 fC | +21.8 fC | ss_hot | extracted booster | met |
 | `booster_idle_charge` of `signoff/booster.toml`, the drawn booster alone | -25 fC to 25 fC | +21.6 fC | ff_hot | extracted booster | met |
@@ -63,12 +63,12 @@ Every figure in this section comes from the CI run of commit 5846c7b (`signoff r
 | `booster_saturation`, lowest margin of M1 to M4 and the feed | at least 0 mV | 47.0 mV | ff_hot | extracted booster | met |
 | `booster_time_constant`, `tau_ratio` | 0.8 to 1.25 | 0.87 | ss_cold | extracted booster | met |
 | `booster_detector`, the detector ends the 0.5 V step's boost | 1 | 0 | every corner | extracted booster | missed, pending |
-| `model_agreement`, model settling against the transistors | at most 10% | not yet measured | tt | model | pending |
-| `sequencer_bench`, failed checks around the model | 0 | not yet measured | | model and RTL | pending |
-| `sequencer_reset`, unknown outputs after reset in Icarus | 0 | not yet measured | | RTL | pending |
-| `flow_violations`, routed sequencer | 0 | not yet measured | | OpenROAD flow | pending |
-| `flow_slack_slow`, 5% derate | at least 0 ns | not yet measured | slow library | OpenROAD flow | pending |
-| `flow_slack_fast`, 5% derate | at least 0 ns | not yet measured | fast library | OpenROAD flow | pending |
+| `model_agreement`, model settling against the transistors | at most 10% | 1.16% | tt | model, and extracted OTA and booster | met |
+| `sequencer_bench`, failed checks around the model | 0 | 0 | no corner | RTL in the model | met |
+| `sequencer_reset`, unknown outputs after reset in Icarus | 0 | 0 | no corner | RTL and synthesised netlist | met |
+| `flow_violations`, routed sequencer | 0 | 0 | no corner | OpenROAD flow | met |
+| `flow_slack_slow`, 5% derate | at least 0 ns | 1.54 ns | ss_n40C_1v60 library | OpenROAD flow | met |
+| `flow_slack_fast`, 5% derate | at least 0 ns | 0.51 ns | ff_100C_1v95 library | OpenROAD flow | met |
 
 The drawn OTA and booster also pass DRC and LVS in their own configurations. `booster_detector` is missed because a 0.125 V input discharges C2 in about 1.5 ns, faster than the mirrors and the detector legs respond, so no leg reaches its 2:1 trip before the timeout ends the boost. The timeout ends every boost instead, which the settling rows already include.
 
@@ -76,12 +76,12 @@ The drawn OTA and booster also pass DRC and LVS in their own configurations. `bo
 
 ![A 0.5 V step boosted and unboosted](step.png)
 
-The plot shows the worst 0.5 V step of `unboost` at tt and at ss_hot, the corner of the slowest step. The top row is VOUT of `bhima` and of its copy with the booster's arm on VSS, the middle row is each one's error against its final value, with the 0.1% band, and the bottom row is the booster's output current into VOUT. The bench reads that current from replicas of the two steering switches, and the plot shows the mean of each two successive time points, which removes the trapezoidal rule's ringing. The spikes near 2 ns and 12 ns are the charge that the steering switches inject as the booster is connected and disconnected. The plotted data come from `signoff sim` of `unboost` at tt and at ss_hot on the same circuits as the CI run, because that run did not yet write the booster's current. Their settling times agree with the CI run's within 0.05 ns.
+The plot shows the worst 0.5 V step of `unboost` at tt and at ss_hot, the corner of the slowest step. The top row is VOUT of `bhima` and of its copy with the booster's arm on VSS, the middle row is each one's error against its final value, with the 0.1% band, and the bottom row is the booster's output current into VOUT. The bench reads that current from replicas of the two steering switches, and the plot shows the mean of each two successive time points, which removes the trapezoidal rule's ringing. The spikes near 2 ns and 12 ns are the charge that the steering switches inject as the booster is connected and disconnected. The plotted data come from the same CI run.
 
 | Corner | Boosted | Unboosted | `gain_ns` | `tau_lin_ns` | `gain_tau` |
 |---|---|---|---|---|---|
 | tt | 35.5 ns | 39.2 ns | 3.66 ns | 5.05 ns | 0.72 |
-| ss_cold | 45.1 ns | 47.6 ns | 2.52 ns | 6.05 ns | 0.42 |
+| ss_cold | 45.1 ns | 47.6 ns | 2.51 ns | 6.05 ns | 0.42 |
 | ss_hot | 51.4 ns | 55.0 ns | 3.62 ns | 7.08 ns | 0.51 |
 | ff_hot | 34.3 ns | 38.2 ns | 3.92 ns | 4.72 ns | 0.83 |
 
@@ -100,7 +100,7 @@ The booster saves 0.42 to 0.83 of the OTA's linear time constant `tau_lin_ns`, w
 
 ![OTA gain and loop gain](ota_gain.png)
 
-The left plot is the OTA's DC gain over the output range at each corner, from `ota_dc`. The other two are the loop gain of the phi2, phi1 and reset networks, broken at the OTA's output by Tian's method in `ota_ac`, at tt and at ff_hot, the corner of the lowest margins. The gain curves come from `signoff sim` of `ota_dc` at each corner on the same circuits as the CI run, which did not yet write the swept gain. That run's lowest gains equal the CI run's in every printed digit.
+The left plot is the OTA's DC gain over the output range at each corner, from `ota_dc`. The other two are the loop gain of the phi2, phi1 and reset networks, broken at the OTA's output by Tian's method in `ota_ac`, at tt and at ff_hot, the corner of the lowest margins. The curves come from the same CI run.
 
 | Corner | `gain_db` | `pm_deg`, phi2 | `ugf_mhz`, phi2 | `pm_hold_reset_deg` | `pm_aux_deg` |
 |---|---|---|---|---|---|
@@ -132,14 +132,20 @@ PD falling to READY takes 1460.4 ns to 1461.0 ns over the corners, set by the se
 
 ### Model and sequencer
 
+The model (`model/bhima_model.sv`) takes its parameters from the `model` bench's own block runs at the corner, then runs `top`'s step sequence on itself and on the transistors and compares the settling of the four 0.5 V steps. IBIAS and the supplies are not modelled, so the model assumes 10 uA and a supply in range.
+
 | Figure | Value | Run |
 |---|---|---|
-| Model settling time against the transistors at tt (`settle_err_pct` of `model`) | not yet measured | |
-| Model speed, simulated time per second of CPU (`make record`) | not yet measured | |
-| Failed checks of the sequencer's self-checking bench (`failures` of `seq`) | not yet measured | |
-| Unknown outputs after reset in Icarus (`unknown_outputs` of `seq`) | not yet measured | |
-| Violations of the routed sequencer (`violations` of `flow`) | not yet measured | |
-| Worst slack at the slow and fast library corners, 5% derate (`flow`) | not yet measured | |
+| `settle_err_pct` of `model` at tt, largest of the four steps | 1.16% (model 35.53 ns, transistors 35.43 ns) | CI run of 5c84de2, model against extracted OTA and booster |
+| `settle_err_pct` at ss_cold, ss_hot and ff_hot | 4.27%, 4.16% and 14.65% | `signoff sim` of `model` at commit 9598d5d |
+| Model speed | 618 cycles a second, about 16700 times one transistor cycle of `top` (27.0 s) | `make record` at commit 5c84de2, 100000 cycles in 162 s |
+| Model gain and settled error in the long record | gain 3.9991, worst settled error 0.008 uV, READY 1460 ns after PD | `make record` at commit 5c84de2 |
+| `failures` of `seq` | 0 | CI run of 5c84de2 |
+| `unknown_outputs` of `seq`, RTL and netlist | 0 | CI run of 5c84de2 |
+| `violations` of `flow` | 0 | CI run of 5c84de2 |
+| Worst slack at the slow and fast libraries, 5% derate | 1.54 ns and 0.51 ns, both hold | CI run of 5c84de2 |
+
+The model settles the falling steps too early at ff_hot, because the booster delivers less in the running macro there than in its own deck with VOUT held at 0.9 V. Use it at the hot fast corner with that in mind. The transistor cycle time is the tt `top` deck's 435 s over 16.1 PHI periods.
 
 ### Known limits
 
@@ -155,7 +161,7 @@ The booster's detector never ends a boost, as the rows above show. The drawn boo
 | SPICE netlist of the sequencer | `build/seq/seq.spice` | `make build`, Yosys from `rtl/seq.sv` |
 | SPICE levels above the leaves | `spice/bhima_core.spice`, `spice/bhima.spice` | hand-written |
 | Layouts of the OTA and the booster | `build/layout/ota.gds`, `build/layout/booster.gds` | `make build`, Magic from `layout/` |
-| Real-number model | `model/bhima_model.sv` | hand-written, its figures not yet measured |
+| Real-number model | `model/bhima_model.sv` | hand-written, parameters from the `model` bench |
 
 The GDS files are build products and are not committed. The subcircuit to instantiate is `bhima`, with its ports in the order VDD VSS VIN VCM IBIAS PHI1 PHI2 PD VOUT READY.
 
