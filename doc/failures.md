@@ -150,8 +150,6 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 ## Model
 
-**Sequencer never cleared in Icarus.** With PD high from time zero, the sequencer's flops saw no rising edge on their asynchronous clear, so RST and READY stayed unknown and the gated clock ran into unknown flops. The kit's clock-gating cell was not the cause. Fix: the model passes PD to the sequencer through a delay of 0.1 ns, which gives the clear its edge when the testbench sets PD at time zero.
-
 **One OTA time constant for both directions.** The first model used the OTA's small-signal transconductance from the AC deck (1.73 mS at tt) for every step, and no delay before C1's charge arrives. Against the transistor waveform of `top` in the CI run of commit 5846c7b at tt, its rising steps settled 9% early and its falling steps 15% late. The unboosted network's tails decay with 5.0 ns on a rising step and 4.0 ns on a falling one, which no single transconductance gives, and C1 starts to discharge only when S3 closes, 2.2 ns after PHI2 rises. Fix: the model takes one effective transconductance for each direction from the tails of the unboosted network's two 0.5 V steps, and waits for S3. In that CI run, the model with its booster off then settled within 1% of the unboosted macro of `unboost` on each 0.5 V step, and the boosted model within 4.3% of `top`.
 
 **Slew currents lost between operating points.** The OTA deck set each slew current with `let` after a second `op`, and ngspice keeps a `let` vector in the plot that was current when it was made, so the later `print` found neither and the bench stopped. Fix: each current is printed straight after its own operating point. A DC sweep of x with 401 points had taken 6.4 minutes at tt, because every point restarted gmin stepping, so two operating points replace it.
