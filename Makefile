@@ -115,7 +115,7 @@ record:
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/record/record.vvp \
 		-Pbhima_model_record_tb.random_cycles=$(RECORD_CYCLES) -Pbhima_model_record_tb.sine_cycles=$(RECORD_CYCLES) \
 		'-DBHIMA_MODEL_PARAMETERS=.linear_step_s(10e-9)' $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
-		rtl/seq.sv model/bhima_model.sv model/record_tb.sv > build/record/compile.log 2>&1
+		rtl/seq.sv model/bhima_model.sv model/bhima_clocks.sv model/record_tb.sv > build/record/compile.log 2>&1
 	@cd build/record && start=$$(date +%s.%N) && vvp -n record.vvp > record.log && stop=$$(date +%s.%N) && \
 		awk -v start=$$start -v stop=$$stop -v cycles=$$(( 2 * $(RECORD_CYCLES) )) \
 			-v spice=$(TOP_DECK_SECONDS) -v spice_cycles=$(TOP_DECK_CYCLES) 'BEGIN { \

@@ -18,8 +18,8 @@ module seq_tb;
     real vcm_v = 0.9;
     real vin_v = 0.9 + wake_input_v;
     real vout_v;
-    logic phi1 = 1'b0;
-    logic phi2 = 1'b0;
+    logic phi1;
+    logic phi2;
     logic pd = 1'b1;
     logic ready;
     logic clocks_running = 1'b1;
@@ -46,19 +46,8 @@ module seq_tb;
         .READY(ready)
     );
 
-    // clocks
-    // Each phase toggles at the 50% point of a 1 ns source edge, so PHI1 rises 10.5 ns into each period and
-    // PHI2 100 ns later. A stopped clock skips whole phases, so it restarts on the same grid.
-    initial begin
-        #(phi1_rise_ns);
-        forever begin
-            if (clocks_running) phi1 = 1'b1;
-            #95 phi1 = 1'b0;
-            #5 if (clocks_running) phi2 = 1'b1;
-            #95 phi2 = 1'b0;
-            #5;
-        end
-    end
+    // clocks, which skip whole phases while stopped
+    bhima_clocks clocks (.running(clocks_running), .phi1(phi1), .phi2(phi2));
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin

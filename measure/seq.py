@@ -12,7 +12,7 @@ TIME_LIMIT = 300
 
 # The kit's cell views are its functional models with FUNCTIONAL defined and its timing views without it.
 # USE_POWER_PINS stays undefined, because the RTL instantiates the clock gate without supply pins.
-BENCH = ("the bench around the model", "seq_tb", ["bench/seq_tb.sv", "model/bhima_model.sv", "rtl/seq.sv"],
+BENCH = ("the bench around the model", "seq_tb", ["bench/seq_tb.sv", "model/bhima_model.sv", "model/bhima_clocks.sv", "rtl/seq.sv"],
          ["-DFUNCTIONAL"])
 RESET_TESTS = [
     ("the reset test on the RTL", "seq_reset_tb", ["bench/seq_reset_tb.sv", "rtl/seq.sv"], ["-DFUNCTIONAL"]),

@@ -11,7 +11,7 @@ from measure.waves import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
-MODEL_SOURCES = ("rtl/seq.sv", "model/bhima_model.sv", "model/top_tb.sv")
+MODEL_SOURCES = ("rtl/seq.sv", "model/bhima_model.sv", "model/bhima_clocks.sv", "model/top_tb.sv")
 
 # The same start-up settings as signoff's own runs
 SPICE_INIT = """set num_threads=1

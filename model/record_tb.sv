@@ -26,8 +26,8 @@ module bhima_model_record_tb;
     real vin_v = 0.9;
     real vcm_v = 0.9;
     real vout_v;
-    logic phi1 = 1'b0;
-    logic phi2 = 1'b0;
+    logic phi1;
+    logic phi2;
     logic pd = 1'b1;
     logic ready;
 
@@ -46,16 +46,7 @@ module bhima_model_record_tb;
     );
 
     // clocks as in the top bench
-    initial begin
-        #10.5;
-        forever begin
-            phi1 = 1'b1;
-            #95 phi1 = 1'b0;
-            #5 phi2 = 1'b1;
-            #95 phi2 = 1'b0;
-            #5;
-        end
-    end
+    bhima_clocks clocks (.running(1'b1), .phi1(phi1), .phi2(phi2));
 
     integer random_state;
     integer samples_file;

@@ -10,8 +10,8 @@ module bhima_model_top_tb;
     real vin_v = 1.025;
     real vcm_v = 0.9;
     real vout_v;
-    logic phi1 = 1'b0;
-    logic phi2 = 1'b0;
+    logic phi1;
+    logic phi2;
     logic pd = 1'b1;
     logic ready;
     integer table_file;
@@ -47,16 +47,7 @@ module bhima_model_top_tb;
     endfunction
 
     // clocks
-    initial begin
-        #10.5;
-        forever begin
-            phi1 = 1'b1;
-            #95 phi1 = 1'b0;
-            #5 phi2 = 1'b1;
-            #95 phi2 = 1'b0;
-            #5;
-        end
-    end
+    bhima_clocks clocks (.running(1'b1), .phi1(phi1), .phi2(phi2));
 
     // PD and the input levels
     initial begin
