@@ -137,13 +137,13 @@ The model (`model/bhima_model.sv`) takes its parameters from the `model` bench's
 | Figure | Value | Run |
 |---|---|---|
 | `settle_err_pct` of `model` at tt, largest of the four steps | 1.16% (model 35.53 ns, transistors 35.43 ns) | CI run of 5c84de2, model against extracted OTA and booster |
-| `settle_err_pct` at ss_cold, ss_hot and ff_hot | 4.27%, 4.16% and 14.65% | `signoff sim` of `model` at commit 9598d5d |
-| Model speed | 618 cycles a second, about 16700 times one transistor cycle of `top` (27.0 s) | `make record` at commit 5c84de2, 100000 cycles in 162 s |
-| Model gain and settled error in the long record | gain 3.9991, worst settled error 0.008 uV, READY 1460 ns after PD | `make record` at commit 5c84de2 |
-| `failures` of `seq` | 0 | CI run of 5c84de2 |
-| `unknown_outputs` of `seq`, RTL and netlist | 0 | CI run of 5c84de2 |
-| `violations` of `flow` | 0 | CI run of 5c84de2 |
-| Worst slack at the slow and fast libraries, 5% derate | 1.54 ns and 0.51 ns, both hold | CI run of 5c84de2 |
+| `settle_err_pct` at ss_cold, ss_hot and ff_hot | 4.27%, 4.16% and 14.65% | `signoff sim` of `model` at commit 9598d5d, model against extracted OTA and booster |
+| Model speed | 618 cycles a second, about 16700 times one transistor cycle of `top` (27.0 s) | `make record` at commit 5c84de2, model alone, 100000 cycles in 162 s |
+| Model gain and settled error in the long record | gain 3.9991, worst settled error 0.008 uV, READY 1460 ns after PD | `make record` at commit 5c84de2, model alone |
+| `failures` of `seq` | 0 | CI run of 5c84de2, sequencer RTL in the model |
+| `unknown_outputs` of `seq`, RTL and netlist | 0 | CI run of 5c84de2, RTL and synthesised netlist in Icarus |
+| `violations` of `flow` | 0 | CI run of 5c84de2, routed sequencer |
+| Worst slack at the slow and fast libraries, 5% derate | 1.54 ns and 0.51 ns, both hold | CI run of 5c84de2, routed sequencer with its extracted parasitics |
 
 The model settles the falling steps too early at ff_hot, because the booster delivers less in the running macro there than in its own deck with VOUT held at 0.9 V. Use it at the hot fast corner with that in mind. The transistor cycle time is the tt `top` deck's 435 s over 16.1 PHI periods.
 
