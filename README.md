@@ -38,7 +38,7 @@ Every figure in this section comes from the CI run of commit 5c84de2 (`.ci/run` 
 | `settle_fast` (stretch), settling at tt | at most 40 ns | 35.4 ns | tt | extracted OTA and booster | met |
 | `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 51.0 ns | ss_cold, 30 seeds | extracted OTA and booster | met |
 | `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 70.9 ns | ss_cold, 30 seeds | extracted OTA and booster | met |
-| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | extracted OTA | met |
+| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | extracted OTA | met at the four corners, missed at ff with 1.62 V and 85 C (65.6 dB) |
 | `ota_phase_margin`, phi2 network | at least 60 deg | 81.5 deg | ff_hot | extracted OTA | met |
 | `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 51.6 deg | ff_hot | extracted OTA | met |
 | `ota_aux_stability`, the auxiliary loops | at least 45 deg | 50.3 deg | ff_hot | extracted OTA | met |
@@ -67,7 +67,7 @@ Every figure in this section comes from the CI run of commit 5c84de2 (`.ci/run` 
 | `flow_slack_slow`, worst slack with a 5% derate | at least 0 ns | 1.54 ns | ss_n40C_1v60 library | OpenROAD flow | met |
 | `flow_slack_fast`, worst slack with a 5% derate | at least 0 ns | 0.51 ns | ff_100C_1v95 library | OpenROAD flow | met |
 
-`booster_detector` is the only row missed, and it stands in `signoff/pending`.
+`booster_detector` is missed at every corner, and `ota_gain` at ff with 1.62 V and 85 C. Both stand in `signoff/pending`.
 
 `top` at each corner, with the idle drift per cycle that the settling guard takes off and the input-referred offset that it implies (the drift over the gain of 4), and the booster's benefit from `unboost`:
 
@@ -110,7 +110,7 @@ In power-down, `pd` gives a droop of 0.31 mV/us at tt, 1.40 mV/us at ss_cold, 0.
 
 In phi1 the input is sampled on C1 (eight 250 fF MIM units) and on the booster's C2 (one unit). At the rising edge of phi2, C1 dumps C1·(VIN - VCM) into the OTA's virtual ground x, and C2 is flipped onto the booster's charge amplifier, whose current is mirrored eight times onto VOUT. The mirrors conduct while the macro is powered, and their outputs are steered to VCM while the booster is idle, so that no switching transient reaches VOUT. The booster is armed at phi2's rising edge and steers its outputs back to VCM once the detector has seen a starved mirror and both conduct again, or at a timeout from a ramp of IBIAS's current on an NMOS gate capacitor, 11.6 ns at tt and 13.5 ns at ss_cold. The OTA settles the rest with the booster disconnected. The gain C1/CI is 4.
 
-While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's gated clock starts, RST holds CI shorted so that the OTA sits in unity gain at VCM, and a count runs. RST falls one period before READY rises, 1.4 us to 1.6 us after PD falls. The integration phase is held off until READY, so the output is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls within a nanosecond, without waiting for a clock.
+While PD is high every phase is low, every branch is off and VOUT is held on CI. When PD falls the bias restarts, the sequencer's gated clock starts, RST holds CI shorted so that the OTA sits in unity gain at VCM, and a count runs. RST falls one period before READY rises, 1.4 us to 1.6 us after PD falls. The integration phase is held off until READY, so the output is still at VCM when READY rises, whatever the input. When PD rises, RST rises and READY falls without waiting for a clock.
 
 ## Blocks
 

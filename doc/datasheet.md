@@ -38,7 +38,7 @@ Every figure in this section comes from the CI run of commit 5c84de2 (`signoff r
 | `settle_fast` (stretch), settling at tt | at most 40 ns | 35.4 ns | tt | extracted OTA and booster | met |
 | `settle_mismatch_large`, 0.5 V step, mean plus 3 sigma | at most 80 ns | 51.0 ns | ss_cold, 30 seeds | extracted OTA and booster | met |
 | `settle_mismatch_small`, 20 mV step, mean plus 3 sigma | at most 80 ns | 70.9 ns | ss_cold, 30 seeds | extracted OTA and booster | met |
-| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | extracted OTA | met |
+| `ota_gain`, OTA DC gain over 0.55 V to 1.25 V | at least 66 dB | 71.6 dB | ss_hot | extracted OTA | met at the four corners, missed at ff with 1.62 V and 85 C (65.6 dB) |
 | `gain` of `signoff/ota.toml`, the drawn OTA alone | at least 66 dB | 71.6 dB | ss_hot | extracted OTA | met |
 | `ota_phase_margin`, phi2 network | at least 60 deg | 81.5 deg | ff_hot | extracted OTA and booster | met |
 | `ota_stability_hold_reset`, lower of phi1 and reset | at least 45 deg | 51.6 deg | ff_hot | extracted OTA and booster | met |
@@ -149,7 +149,7 @@ The model settles the falling steps too early at ff_hot, because the booster del
 
 ### Known limits
 
-The booster's detector never ends a boost, as the rows above show. The drawn booster is 77.8 um by 210.3 um, well over its area budget of 60 um by 50 um. At the crossings of the specification's ranges (`make crossings`, commit 5db8d1a), the OTA gives 65.6 dB at ff with 1.62 V and 85 C, and the booster's zero-input charge there is +30.5 fC. The booster's `tau_ratio` is 1.27 at ss with -40 C and low R and C. The whole macro still settles within 47.6 ns at every crossing.
+The booster's detector never ends a boost, as the rows above show. The drawn booster is 77.8 um by 210.3 um, well over its area budget of 60 um by 50 um. At the crossings of the specification's ranges (`make crossings`, commit 5db8d1a), the OTA gives 65.6 dB at ff with 1.62 V and 85 C, under the 66 dB of `ota_gain`, and the booster's zero-input charge there is +30.5 fC. The booster's `tau_ratio` is 1.27 at ss with -40 C and low R and C. The whole macro still settles within 47.6 ns at every crossing.
 
 ## Integration
 
