@@ -1,4 +1,4 @@
-* booster with clkdrv, bias and scnet, VOUT held at 0.9 V: idle and step charge, detector, time constant
+* booster with clkdrv, bias and scnet, VOUT held: idle and step charge, detector, time constant
 
 * supply and bias
 * The booster has a supply source of its own so that its current can be read.
@@ -22,19 +22,23 @@ rready ready_source READY 100
 
 * inputs
 * VIN moves in mid phi2, so each phi1 samples one level. The phases at 510 ns and 910 ns integrate zero,
-* 710 ns +0.125 V, 1110 ns -0.125 V, 1310 ns +5 mV and 1510 ns -5 mV.
+* 710 ns +0.125 V, 1110 ns -0.125 V, 1310 ns +5 mV and 1510 ns -5 mV, all with VOUT at 0.9 V. At the bottom of
+* the range, 1710 ns integrates zero and 1910 ns -0.125 V, and at the top 2110 ns zero and 2310 ns +0.125 V.
 vcm vcm_source 0 0.9
 rvcm vcm_source VCM 100
 cvcm VCM 0 20p
 vin vin_source 0 pwl(0 0.9 560n 0.9 561n 1.025 760n 1.025 761n 0.9 960n 0.9 961n 0.775 1160n 0.775 1161n 0.905
-+ 1360n 0.905 1361n 0.895)
++ 1360n 0.905 1361n 0.895 1560n 0.895 1561n 0.9 1760n 0.9 1761n 0.775 1960n 0.775 1961n 0.9 2160n 0.9 2161n 1.025)
 rvin vin_source VIN 200
 
 * held nodes
 * scnet loads the phase lines and VIN as in the core, with x held at VCM in place of the OTA.
-* VOUT is held at 0.9 V, so the booster's charge is the integral of the current into vhold.
+* VOUT is held, so the booster's charge is the integral of the current into vhold. A step's charge depends on
+* where VOUT ends, because the booster's output drains sit near VCM while it is idle and join VOUT when it is
+* enabled. Each step at a range end therefore holds VOUT at the level that the step ends at, and VOUT moves in
+* phi1, while the outputs are steered to VCM.
 vx x 0 0.9
-vhold VOUT 0 0.9
+vhold VOUT 0 pwl(0 0.9 1620n 0.9 1630n 0.55 2020n 0.55 2030n 1.25)
 cvout VOUT 0 0.5p
 
 xclk VDD 0 PHI1 PHI2 PD RST READY itime sleep sleepb p1 p1b p1d p1db p2 p2b p2d p2db reset resetb arm tout clkdrv
@@ -110,7 +114,7 @@ vunit unit_top 0 pwl(0 0 1n 0 2n 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 1615n
+tran 0.05n 2415n
 
 * waveforms for measure.boost
 * M1 and M3 are two units each, so their currents and transconductances are the sums of both.
@@ -148,11 +152,32 @@ let q_small_fc = q_small * 1e15
 let q_small_down_fc = q_small_down * 1e15
 let charge_up_pct = 100 * q_up / step_charge
 let charge_down_pct = -100 * q_down / step_charge
-let charge_pct = charge_up_pct
+print q_idle_fc q_idle_second_fc q_small_fc q_small_down_fc charge_up_pct charge_down_pct
+
+* the same at the range ends, each step held at the level that it ends at
+meas tran q_idle_bottom integ i(vhold) from=1710.5n to=1810.5n
+meas tran q_bottom integ i(vhold) from=1910.5n to=2010.5n
+meas tran q_idle_top integ i(vhold) from=2110.5n to=2210.5n
+meas tran q_top integ i(vhold) from=2310.5n to=2410.5n
+let q_idle_bottom_fc = q_idle_bottom * 1e15
+let q_idle_top_fc = q_idle_top * 1e15
+let charge_bottom_pct = -100 * q_bottom / step_charge
+let charge_top_pct = 100 * q_top / step_charge
+let charge_ends_pct = charge_bottom_pct
+if charge_top_pct < charge_ends_pct
+  let charge_ends_pct = charge_top_pct
+end
+print q_idle_bottom_fc q_idle_top_fc charge_bottom_pct charge_top_pct charge_ends_pct
+
+* the smallest share of the four 0.125 V steps
+let charge_pct = charge_ends_pct
+if charge_up_pct < charge_pct
+  let charge_pct = charge_up_pct
+end
 if charge_down_pct < charge_pct
   let charge_pct = charge_down_pct
 end
-print q_idle_fc q_idle_second_fc q_small_fc q_small_down_fc charge_up_pct charge_down_pct charge_pct
+print charge_pct
 
 * idle point late in the zero-input phi2, with the outputs off
 meas tran vb_idle find v(xdut.vb) at=600n

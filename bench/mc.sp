@@ -1,4 +1,4 @@
-* bhima_core with RST and READY from the bench: 0.9 -> 0.65 -> 1.15 -> 0.65 -> 0.67 -> 0.65 and one idle cycle
+* bhima_core with RST and READY from the bench: 0.9 -> 0.65 -> 1.15 -> 0.65 -> 0.67 -> 0.65 -> 1.24 -> 1.22 -> 1.24 -> 0.65
 .include spice/bhima_core.spice
 
 vdd VDD 0 {vdd}
@@ -22,7 +22,8 @@ vcm vcm_source 0 0.9
 rvcm vcm_source VCM 100
 cvcm VCM 0 20p
 vin vin_source 0 pwl(0 1.025 410n 1.025 411n 0.8375 610n 0.8375 611n 1.025 810n 1.025 811n 0.775
-+ 1010n 0.775 1011n 0.905 1210n 0.905 1211n 0.895 1410n 0.895 1411n 0.9)
++ 1010n 0.775 1011n 0.905 1210n 0.905 1211n 0.895 1410n 0.895 1411n 1.0475 1610n 1.0475 1611n 0.895
++ 1810n 0.895 1811n 0.905 2010n 0.905 2011n 0.7525 2210n 0.7525 2211n 0.9)
 rvin vin_source VIN 200
 
 xdut VDD 0 VIN VCM IBIAS PHI1 PHI2 PD RST READY VOUT bhima_core
@@ -35,7 +36,7 @@ cvout VOUT 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1620n
+tran 0.1n 2420n
 let en = v(xdut.xbooster.en)
 wrdata mc.dat phi2 ready vout en
 .endc

@@ -107,7 +107,7 @@ class Steps(unittest.TestCase):
 
     def test_drift_of_three_millivolts_is_taken_off(self):
         for drift in (3e-3, -3e-3):
-            wave = integrator_wave(mc.LEVELS, [4 * NS] * 6, drift=drift)
+            wave = integrator_wave(mc.LEVELS, [4 * NS] * len(mc.LEVELS), drift=drift)
             figures = mc.figures(wave)
 
             # The output moves by the step plus the drift, within a band of 0.1% of the step alone
@@ -116,10 +116,24 @@ class Steps(unittest.TestCase):
             self.assertAlmostEqual(figures["small_ns"], 4 * math.log(worst_small), delta=0.1)
             self.assertAlmostEqual(figures["large_ns"], 4 * math.log(worst_large), delta=0.1)
 
+    def test_small_steps_at_the_top_apart(self):
+        slow = 5 * math.log(1000)
+        fast = 3 * math.log(1000)
+
+        # The slow small step is each one at 0.65 V and at the top of the range in turn
+        for index, at_top in ((3, False), (4, False), (6, True), (7, True)):
+            taus = [3 * NS] * len(mc.LEVELS)
+            taus[index] = 5 * NS
+            figures = mc.figures(integrator_wave(mc.LEVELS, taus))
+            self.assertAlmostEqual(figures["small_ns"], slow, delta=0.1)
+            self.assertAlmostEqual(figures["small_top_ns"], slow if at_top else fast, delta=0.1)
+            self.assertAlmostEqual(figures["large_ns"], fast, delta=0.1)
+
     def test_wrong_gain_gives_no_figure(self):
-        figures = mc.figures(integrator_wave(mc.LEVELS, [4 * NS] * 6, gain=1.06))
+        figures = mc.figures(integrator_wave(mc.LEVELS, [4 * NS] * len(mc.LEVELS), gain=1.06))
         self.assertIsInstance(figures["large_ns"], str)
         self.assertIsInstance(figures["small_ns"], str)
+        self.assertIsInstance(figures["small_top_ns"], str)
         figures = top.figures(integrator_wave(top.LEVELS, [4 * NS] * 7, gain=0.5))
         self.assertIsInstance(figures["settle_ns"], str)
 
@@ -135,7 +149,7 @@ class Steps(unittest.TestCase):
         figures = top.figures(integrator_wave(top.LEVELS, [4 * NS] * 7, en_off=30 * NS))
         self.assertNotIsInstance(figures["settle_ns"], str)
         self.assertAlmostEqual(figures["en_off_ns"], 30, delta=0.2)
-        figures = mc.figures(integrator_wave(mc.LEVELS, [4 * NS] * 6, en_off=200 * NS))
+        figures = mc.figures(integrator_wave(mc.LEVELS, [4 * NS] * len(mc.LEVELS), en_off=200 * NS))
         self.assertIsInstance(figures["en_off_ns"], str)
 
     def test_wake_needs_vout_at_vcm(self):
