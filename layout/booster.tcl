@@ -9,7 +9,7 @@ set AMPLIFIER_N {4 0.5 1}
 set AMPLIFIER_P {8 0.35 2}
 set MIRROR_P {4 0.5 1}
 set MIRROR_N {5 0.25 1}
-set MIRROR_INPUT_P {4.4 0.5 1}
+set MIRROR_INPUT_P {4.3 0.5 1}
 set MIRROR_INPUT_N {5.25 0.25 1}
 set CASCODE_P {6 0.5 2}
 set CASCODE_N {4 0.35 1}
@@ -39,8 +39,8 @@ set OUTPUT_SWITCH_P {16 0.15 4}
 set OUTPUT_SWITCH_N {16 0.15 4}
 set LEG_SWITCH_P {4 0.15 1}
 set LEG_SWITCH_N {2 0.15 1}
-set STEER_OUT_P {16 0.35 4}
-set STEER_DUMP_P {8 0.35 2}
+set STEER_OUT_P {16 0.15 4}
+set STEER_DUMP_P {8 0.15 2}
 set STEER_OUT_N {8 0.15 2}
 set STEER_DUMP_N {4 0.15 1}
 set LOGIC_N {0.42 0.15 1}
@@ -494,8 +494,8 @@ foreach index {0 1 2 3 4 5 6 7} {
     device MNC$index nfet_01v8 CASCODE_N nsource nlevel ndrain
 }
 device MPS pfet_01v8 OUTPUT_SWITCH_P pmid pd psource
-device MPOUT pfet_01v8_lvt STEER_OUT_P pdrain enb VOUT
-device MPDUMP pfet_01v8_lvt STEER_DUMP_P pdrain en VCM
+device MPOUT pfet_01v8 STEER_OUT_P pdrain enb VOUT
+device MPDUMP pfet_01v8 STEER_DUMP_P pdrain en VCM
 device MPLA pfet_01v8_lvt LEVEL_P VDD pstack pstack
 device MPLB pfet_01v8_lvt LEVEL_CASCODE_P pstack plevel plevel
 device MPR pfet_01v8_lvt RESERVOIR VDD plevel VDD

@@ -18,7 +18,7 @@ PORTS = [
 SIZES = {
     "bias_p": (16, 1), "bias_n": (4, 1), "feed": (8, 1), "window_source": (8, 1),
     "amplifier_n": (4, 0.5), "amplifier_p": (8, 0.35),
-    "mirror_p": (4, 0.5), "mirror_n": (5, 0.25), "mirror_input_p": (4.4, 0.5), "mirror_input_n": (5.25, 0.25),
+    "mirror_p": (4, 0.5), "mirror_n": (5, 0.25), "mirror_input_p": (4.3, 0.5), "mirror_input_n": (5.25, 0.25),
     "cascode_p": (6, 0.5), "cascode_n": (4, 0.35), "input_cascode_p": (7, 0.5),
     "level_p": (2.2, 0.5), "level_n": (2.625, 0.25), "level_cascode_p": (2, 0.5), "level_cascode_n": (16, 0.35),
     "input_switch_p": (2, 0.15), "input_switch_n": (2, 0.15),
@@ -29,7 +29,7 @@ SIZES = {
     "switch1_n": (2, 0.15), "switch1_p": (2, 0.35), "switch2_n": (4, 0.15), "switch2_p": (9, 0.35),
     "switch3_n": (8, 0.15), "switch3_p": (16, 0.35),
     "output_switch_p": (16, 0.15), "output_switch_n": (16, 0.15), "leg_switch_p": (4, 0.15), "leg_switch_n": (2, 0.15),
-    "steer_out_p": (16, 0.35), "steer_dump_p": (8, 0.35), "steer_out_n": (8, 0.15), "steer_dump_n": (4, 0.15),
+    "steer_out_p": (16, 0.15), "steer_dump_p": (8, 0.15), "steer_out_n": (8, 0.15), "steer_dump_n": (4, 0.15),
     "logic_n": (0.42, 0.15), "logic_p": (1, 0.15),
     "slow_n": (0.42, 1), "slow_p": (0.84, 1),
     "low_n": (1.68, 0.15), "low_p": (0.42, 1),
@@ -171,8 +171,8 @@ def draw():
                 "ff_hot, so the input takes eight times its idle current at every corner; the mirror conducts while the "
                 "macro is powered, and two switches at the cascode drains steer it to VOUT or VCM")
     sheet.pmos("MPD", "mirror_input_p", "pdiode", "gp", "VDD", "VDD",
-               "input unit, a tenth wider than an output unit, so the steps stay under C1 times the step at ss, "
-               "where C2 is about 13% large")
+               "input unit, 7% wider than an output unit, so the steps stay under C1 times the step at ss, where C2 "
+               "is about 13% large, and the zero-input charge is centred over the corners")
     sheet.pmos("MPSI", "input_switch_p", "pdiode_source", "VSS", "pdiode", "VDD",
                "always on, an eighth of MPS so the input sees the outputs' switch drop", model=PMOS_STANDARD)
     sheet.pmos("MPCI", "input_cascode_p", "gp", "plevel", "pdiode_source", "VDD",
@@ -185,10 +185,11 @@ def draw():
     for index in range(8):
         sheet.pmos(f"MPC{index}", "cascode_p", "pdrain", "plevel", "psource", "VDD", f"output cascode {index + 1} of 8, as short as MPCI")
     sheet.pmos("MPOUT", "steer_out_p", "VOUT", "enb", "pdrain", "VDD",
-               "steers the outputs to VOUT; low Vt, since a standard-Vt switch left the output cascodes in triode at "
-               "ss_cold; MPS holds the stack off in power down")
+               "steers the outputs to VOUT; standard Vt at the shortest length, whose channel holds about a third of "
+               "a low-Vt switch's charge and which holds pdrain near 1 V while VOUT is low", model=PMOS_STANDARD)
     sheet.pmos("MPDUMP", "steer_dump_p", "VCM", "en", "pdrain", "VDD",
-               "steers the outputs to VCM, so their drains stay near VOUT; half of MPOUT, low Vt as MPOUT")
+               "steers the outputs to VCM; half of MPOUT, so pdrain idles a little above its level in a boost at "
+               "mid-range", model=PMOS_STANDARD)
     sheet.pmos("MPLA", "level_p", "pstack", "pstack", "VDD", "VDD", "half an input unit at its idle density")
     sheet.pmos("MPLB", "level_cascode_p", "plevel", "plevel", "pstack", "VDD",
                "about twice MPCI's density, so the input unit keeps its drain voltage while the input current rises")
