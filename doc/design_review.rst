@@ -127,7 +127,7 @@ Review of the first cut
 -----------------------
 
 The first cut on transistors was read again as a design review, with its benches' waveforms and a copy of the
-macro whose booster is never armed. Rows FC-1 to FC-8 are what that reading showed. Rows FR-1 to FR-5 come from a
+macro whose booster is never armed. Rows FC-1 to FC-8 are what that reading showed, and FC-9 what a later reading of the drawn booster showed. Rows FR-1 to FR-5 come from a
 reading of the revised plan against its budgets, by hand calculation. The last column names the test that covers
 each row and what it gives now.
 
@@ -178,6 +178,11 @@ each row and what it gives now.
      - In power-down the OTA's PMOS cascode is driven fully off through its auxiliary output and its mirror is pulled down, and the booster's outputs reach VOUT only through standard-Vt switches in series with the off mirror switches.
      - ``pd`` prints ``hold_step_mv`` and ``hold_droop_mv``, rows ``powerdown_hold_low`` and
        ``powerdown_hold_high`` at every corner. Met. In ``signoff sim`` of ``pd`` with the extracted OTA and booster at commit 63afc63 VOUT stays between 0.631 V and 1.170 V, with the largest droop 2.4 mV over 2 us.
+   * - FC-9
+     - A 0.125 V step ending at 0.55 V or 1.25 V got 67.5% and 60.9% of its charge at tt, because the booster's
+       output drains idle near VCM.
+     - Standard-Vt P steering switches, P input unit 4.3 um.
+     - ``boost`` row ``booster_share_ends``, ``mc`` row ``settle_mismatch_small_top``.
    * - FR-1
      - Boosting cannot rescue a cascode out of headroom, and the PMOS cascode's gate must reach about 0.73 V at
        ss_cold.

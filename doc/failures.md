@@ -116,6 +116,8 @@ These changes move three figures the wrong way. `top` now settles in 37.6 ns at 
 
 **Idle supply and VCM (open).** The always-on mirrors carry eight idle units a side, 43 uA at tt, so the booster draws 68.9 uA at tt (`signoff sim` of `boost` on the extracted booster at commit 1470964). Reaching 40 uA needs either a lower idle current in M1 and M3, which lengthens the tail and slows the mirror's input pole, or switched mirrors whose enable and disable transients are solved another way. VCM carries the difference of the P and N idle output currents while the outputs are off, which is the P mirror's gain error times 43 uA (about 1 uA at tt and 3 uA at ss_cold). A node that the booster holds itself would need a buffer that sinks and sources that difference at VOUT's level, and a passive dump of two diodes fell to 0.61 V at ss_cold, so VCM was kept.
 
+**Booster share at the ends of the output range.** `boost` once held VOUT at 0.9 V only. Held at the level that each 0.125 V step ends at, the falling step to 0.55 V got 67.5% of C1 times the step and the rising step to 1.25 V 60.9% at tt, and the zero-input charge was +63.4 fC at 0.55 V and -62.9 fC at 1.25 V against +11.0 fC at 0.9 V (`signoff sim` of `boost` at commit a14e2d4). The mirrors' steady currents were not the cause at tt. In a scratch copy whose dump switches took their far side from a source at VOUT's level, the ends fell to +20.6 fC and -4.6 fC. The output drains pdrain and ndrain idle near VCM and move to VOUT's level at each enable, and their charge goes to VOUT. It is held in the low-Vt P switch's channel, in about 35 fF of devices and 37 fF of wiring on each node, and in the cascodes' channels where they near triode at the range ends. At ss_cold the P stack also runs out of headroom at 1.25 V, and the zero-input charge there was about -175 fC in a scratch run. Fix: MPOUT and MPDUMP in standard Vt at L = 0.15 um. Their channels hold about a third of the low-Vt switches' charge, and MPOUT holds pdrain near 1 V while VOUT is low, so the P drain hardly moves at the bottom of the range. The shorter switch row moved the metal4 spines. The window ramp's spine left gn (3.2 fF to 0.1 fF) and the window's came beside nlevel (3.0 fF), and the zero-input charge at 0.9 V fell by 17 fC to 22 fC at every corner, to -26.7 fC at ss_cold. A P input unit of 4.3 um instead of 4.4 um brings it back. At 4.2 um the rising step took 113.2% at ff_hot, over the 110% of `booster_charge_up`. `signoff sim` of `boost` at commit ef8b2f6 now gives 81.5% at 0.55 V and 75.4% at 1.25 V at tt, and +33.1 fC, -1.6 fC and -51.7 fC of zero-input charge at 0.55 V, 0.9 V and 1.25 V. At 1.25 V the slow corners still take 43.0% (ss_cold) and 46.8% (ss_hot), since the P stack has only 0.37 V there. Two further steps were tried in scratch copies and not taken, because each moves the layout's couplings again. Cascode gates 0.1 V further from their sources, from ideal sources, made the ends 5 fC to 9 fC smaller, and a layout without wiring on pdrain and ndrain about 15 fC smaller.
+
 ## Layout
 
 **Fingers 16 times too long.** The first placement of the tail drew fingers of 80 um, because Magic's device generator takes the width of one finger and the script passed the device's whole width. Fix: the script passes the finger width (the sheet's W over nf) to every generator call.
