@@ -11,24 +11,24 @@ module bhima_model #(
     parameter real c1_f = 1.989e-12,             // C1, eight MIM units
     parameter real ci_f = 0.4973e-12,            // CI, two MIM units
     parameter real cx_f = 0.482e-12,             // x to ground besides C1: OTA input, switches, wiring
-    parameter real cload_f = 1.193e-12,          // VOUT to ground: 0.5 pF load, OTA and booster outputs
+    parameter real cload_f = 1.207e-12,          // VOUT to ground: 0.5 pF load, OTA and booster outputs
 
     // OTA
-    parameter real gm_rise_s = 1.909e-3,         // transconductance of the linear settling, rising steps
-    parameter real gm_fall_s = 2.419e-3,         // the same, falling steps
-    parameter real islew_rise_a = 85.3e-6,       // largest output current, VOUT rising
-    parameter real islew_fall_a = 92.9e-6,       // largest output current, VOUT falling
+    parameter real gm_rise_s = 1.961e-3,         // transconductance of the linear settling, rising steps
+    parameter real gm_fall_s = 2.279e-3,         // the same, falling steps
+    parameter real islew_rise_a = 83.1e-6,       // largest output current, VOUT rising
+    parameter real islew_fall_a = 97.2e-6,       // largest output current, VOUT falling
     parameter real ota_gain = 29000.0,           // DC gain at mid-range, V/V
 
     // clock drivers
     parameter real phase_delay_s = 2.21e-9,      // PHI2 rising to S3 closing, when C1 starts to discharge
 
     // booster
-    parameter real boost_fraction_rise = 0.883,  // charge into VOUT over C1*(VIN - VCM), rising step
-    parameter real boost_fraction_fall = 0.941,  // the same, falling step
-    parameter real boost_idle_c = 12.1e-15,      // charge into VOUT in a phi2 with VIN at VCM
-    parameter real boost_delay_s = 3.13e-9,      // PHI2 rising to the start of the booster's charge
-    parameter real tau_boost_s = 5.36e-9,        // time constant of the booster's charge
+    parameter real boost_fraction_rise = 0.986,  // charge into VOUT over C1*(VIN - VCM), rising step
+    parameter real boost_fraction_fall = 0.957,  // the same, falling step
+    parameter real boost_idle_c = -1.0e-15,      // charge into VOUT in a phi2 with VIN at VCM
+    parameter real boost_delay_s = 3.12e-9,      // PHI2 rising to the start of the booster's charge
+    parameter real tau_boost_s = 5.34e-9,        // time constant of the booster's charge
     parameter real boost_on_s = 12.28e-9,        // PHI2 rising to the booster's outputs turning off
 
     // wake-up
