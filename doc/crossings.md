@@ -20,11 +20,11 @@ The passives go against the transistors at every crossing, since the kit lets R 
 | `booster` with `clkdrv` and `scnet` | `boost` | The booster's charge, idle charge, timeout and saturation margins |
 | `seq` with the whole macro | `top` | Wake-up, READY at the reset level, and settling through the step sequence |
 
-Each row of `signoff/bhima.toml` that holds at every corner is judged at the crossings too. The target runs two corners at a time and takes about 24 minutes on this machine.
+Each row of `signoff/bhima.toml` that holds at every corner is judged at the crossings too. The target runs two corners at a time. Its run at commit c1ffbe4 took 48 minutes while other simulations shared the machine.
 
-## Results of the revised design
+## Results
 
-Every figure below comes from one run of `make crossings` at commit 5db8d1a, after the booster's mirror and timeout rework, with the extracted OTA and booster (that is, `signoff sim` of each bench at each crossing). The run took 24 minutes. `boost` sets each step's charge against the crossing's own C1 times the input step.
+Every figure below comes from one run of `make crossings` at commit c1ffbe4, on the booster with standard-Vt P steering switches, with the extracted OTA and booster (that is, `signoff sim` of each bench at each crossing). `boost` sets each step's charge against the crossing's own C1 times the input step, and its steps at the range ends hold VOUT at the level that each ends at.
 
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_cold_high_supply |
 |---|---|---|---|
@@ -32,29 +32,33 @@ Every figure below comes from one run of `make crossings` at commit 5db8d1a, aft
 | `ota_dc` `gain_low_db`, at 0.55 V | 94.1 dB | 80.6 dB | 88.0 dB |
 | `ota_dc` `aux_p_sat_mv` | 141.6 mV | 66.0 mV | 110.1 mV |
 | `ota_dc` `aux_n_sat_mv` | 259.0 mV | 13.7 mV | 171.4 mV |
-| `boost` `q_idle_fc` | -9.9 fC | 30.5 fC | -1.8 fC |
-| `boost` `q_small_fc` | -2.1 fC | 37.5 fC | 7.5 fC |
-| `boost` `charge_up_pct` | 87.0% | 90.3% | 90.4% |
-| `boost` `charge_down_pct` | 97.5% | 71.5% | 99.5% |
+| `boost` `q_idle_fc` | -20.5 fC | +21.9 fC | -16.4 fC |
+| `boost` `q_small_fc` | -12.8 fC | +29.6 fC | -7.0 fC |
+| `boost` `charge_up_pct` | 86.0% | 93.9% | 93.5% |
+| `boost` `charge_down_pct` | 103.2% | 74.9% | 104.7% |
+| `boost` `q_idle_bottom_fc`, at 0.55 V | +28.6 fC | +59.5 fC | +20.8 fC |
+| `boost` `q_idle_top_fc`, at 1.25 V | -122.4 fC | -68.8 fC | -55.8 fC |
+| `boost` `charge_bottom_pct`, falling step to 0.55 V | 80.1% | 60.7% | 90.5% |
+| `boost` `charge_top_pct`, rising step to 1.25 V | 37.0% | 52.8% | 78.6% |
 | `boost` `done_tripped` | 0 | 0 | 0 |
 | `boost` `timeout_ns` | 13.5 ns | 11.3 ns | 10.9 ns |
-| `boost` `sat_min_mv` | 51.7 mV | 46.0 mV | 102.8 mV |
-| `boost` `tau_ratio` | 1.27 | 0.89 | 1.16 |
-| `boost` `iq_ua` | 53.5 uA | 70.7 uA | 74.4 uA |
-| `top` `settle_ns` | 38.4 ns | 47.6 ns | 30.1 ns |
-| `top` `settle_rise_ns` | 38.4 ns | 47.6 ns | 30.1 ns |
-| `top` `settle_fall_ns` | 34.4 ns | 40.8 ns | 20.8 ns |
-| `top` `drift_mv` | -11.7 mV | 9.2 mV | -18.3 mV |
-| `top` `first_settle_ns` | 32.1 ns | 40.1 ns | 29.9 ns |
+| `boost` `sat_min_mv` | 50.7 mV | 46.0 mV | 102.8 mV |
+| `boost` `tau_ratio` | 0.83 | 0.89 | 1.17 |
+| `boost` `iq_ua` | 52.6 uA | 71.5 uA | 75.0 uA |
+| `top` `settle_ns` | 37.6 ns | 47.1 ns | 29.1 ns |
+| `top` `settle_rise_ns` | 37.6 ns | 47.1 ns | 29.1 ns |
+| `top` `settle_fall_ns` | 35.1 ns | 40.7 ns | 21.4 ns |
+| `top` `drift_mv` | -11.3 mV | 8.9 mV | -18.5 mV |
+| `top` `first_settle_ns` | 34.3 ns | 39.9 ns | 18.0 ns |
 | `top` `wake_ns` | 1461.0 ns | 1460.6 ns | 1460.4 ns |
 | `top` `ready_offset_mv` | 1.1 mV | 1.8 mV | 1.2 mV |
 | `top` `en_off_ns` | 14.7 ns | 12.1 ns | 11.5 ns |
-| `top` `iavg_ua` | 339.1 uA | 380.1 uA | 401.8 uA |
+| `top` `iavg_ua` | 338.4 uA | 380.8 uA | 402.2 uA |
 
-The whole macro settles within 47.6 ns at every crossing, and every row of `top` that holds at every corner holds here. The rising step to 1.25 V at `ff_hot_low_supply`, which the first cut fell 5.7% short of, settles.
+The whole macro settles within 47.1 ns at every crossing, and every row of `top` that holds at every corner holds here. The rising step to 1.25 V at `ff_hot_low_supply`, which the first cut fell 5.7% short of, settles.
 
 ## Failures at the crossings
 
 The OTA gives 65.6 dB at `ff_hot_low_supply`, 0.4 dB under its 66 dB row, at 1.25 V. There the NMOS cascode's auxiliary amplifier keeps only 13.7 mV of saturation margin, against 61 mV at ff_hot, because the low supply and the high temperature squeeze its output range.
 
-The booster's step charges are met at every crossing. Its zero-input charge is +30.5 fC at `ff_hot_low_supply`, where the P mirror's gain runs high as at the hot corners, and `tau_ratio` is 1.27 at `ss_cold_low_passives`, where the falling step's time constant runs long. The detector never ends a boost before the timeout, as at the locked corners.
+The booster's idle charge, step charges, saturation margins and `tau_ratio` are met at every crossing. Its detector never ends a boost before the timeout, as at the locked corners. The shares at the range ends, a stretch figure at typical only, are low at the low-supply crossings, where the P stack has 0.37 V at 1.25 V.
